@@ -1,0 +1,70 @@
+Whole modulator at -3 dBFS, calibration off
+.include cells/integrator1.spice
+.include cells/integrator2.spice
+.include cells/quantizer.spice
+.include cells/dac.spice
+.include cells/ctsd_modulator.spice
+.include benches/include/iref_source.sp
+
+.param fclk=20e6
+.param tclk={1/fclk}
+.param codes=512
+.param settle=64
+.param cycles=3
+.param fin={cycles*fclk/codes}
+.param amplitude={0.8*0.7079}
+* first code of the record: supply ramp, reset, settling, then 64 codes
+.param tedge={tclk/2}
+.param tramp=0.5u
+.param trelease=1u
+.param tstart=5u
+.param tstop={tstart + (settle + codes)*tclk}
+.csparam tstart_cs={tstart}
+.csparam tclk_cs={tclk}
+.csparam codes_cs={codes}
+.csparam settle_cs={settle}
+.csparam cycles_cs={cycles}
+.csparam vdd_cs={vdd}
+.csparam tedge_cs={tedge}
+
+* CALIBRATION LOGIC
+.model calibration_control d_cosim simulation="$ROOT/build/cosim/control/calibration_cosim.so"
+.model calibration_trim_low d_cosim simulation="$ROOT/build/cosim/trim_low/calibration_cosim.so"
+.model calibration_trim_high d_cosim simulation="$ROOT/build/cosim/trim_high/calibration_cosim.so"
+
+.include benches/include/ip_stimulus.sp
+
+* INPUT DRIVER
+* buffer of the vcm pin; the sine is in phase with the first recorded code
+Ecm drive_cm 0 vcm 0 1
+Vinp inp_src drive_cm dc 0 sin(0 {amplitude/2} {fin} {tstart + settle*tclk})
+Vinn inn_src drive_cm dc 0 sin(0 {-amplitude/2} {fin} {tstart + settle*tclk})
+Rinp inp_src inp 100
+Rinn inn_src inn 100
+
+* CALIBRATION OFF
+Rcal cal_en 0 1k
+
+Xdut inp inn vcm iref clk rst_n cal_en q0 q1 q2 q3 q4 q5 q6 done vdd 0 ctsd_modulator
+
+.tran 1n {tstop} 0 1n
+.meas tran supply_current avg i(Vsupply) from={tstart} to={tstop}
+
+.control
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(clk) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(vcm) i(Vsupply) v(vdd)
+run
+let power_mw = -supply_current * vdd_cs * 1000
+echo "power_mw = $&power_mw"
+linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(vcm)
+wrdata record.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(vcm)
+let timing = vector(7)
+let timing[0] = tstart_cs
+let timing[1] = tclk_cs
+let timing[2] = codes_cs
+let timing[3] = settle_cs
+let timing[4] = cycles_cs
+let timing[5] = vdd_cs
+let timing[6] = tedge_cs
+wrdata timing.txt timing
+.endc
+.end
