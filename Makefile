@@ -1,41 +1,39 @@
+# the benches' python3 is the Debian one, which has numpy
+export PATH := $(CURDIR)/build/bin:$(PATH)
 PYTHON  ?= python3
 NGSPICE ?= ngspice
 CORNER  ?= tt
 
-RTL      := rtl/calibration.sv rtl/cal_compare.sv
-COSIM    := build/cosim
-# three slices of the 64 outputs, each under 32 bits for d_cosim
-SLICES   := control:0:15 trim_low:15:28 trim_high:43:21
+RTL   := rtl/calibration.sv rtl/cal_compare.sv
+COSIM := build/cosim
+# port order that the d_cosim instances in the decks assume
+PORTS := in control trim_low trim_high
 
-slice_name   = $(word 1,$(subst :, ,$1))
-slice_offset = $(word 2,$(subst :, ,$1))
-slice_width  = $(word 3,$(subst :, ,$1))
+.PHONY: all setup cosim test rtl-smoke unit modulator signoff clean
 
-PRODUCT_LIBS := $(foreach s,$(SLICES),$(COSIM)/$(call slice_name,$s)/calibration_cosim.so)
-CHECK_LIBS   := $(foreach s,$(SLICES),$(COSIM)/check_$(call slice_name,$s)/calibration_check_cosim.so)
-
-.PHONY: all cosim test rtl-smoke unit modulator signoff clean
+APT_PACKAGES := make g++ python3 python3-numpy python3-pytest
 
 all: cosim
 
-cosim: $(PRODUCT_LIBS) $(CHECK_LIBS)
+# Debian packages; ngspice, Verilator, Icarus and signoff come with the machine
+setup:
+	dpkg -s $(APT_PACKAGES) > /dev/null 2>&1 || \
+	  (apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $(APT_PACKAGES) > /dev/null)
+	for tool in ngspice verilator iverilog vvp signoff; do \
+	  command -v $$tool > /dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	mkdir -p build/bin && ln -sf /usr/bin/python3 build/bin/python3
 
-define slice_rules
-$(COSIM)/$(call slice_name,$1)/calibration_cosim.so: rtl/cosim/calibration_cosim.v $(RTL)
-	rm -rf $$(@D) && mkdir -p $$(@D)
-	cd $$(@D) && $(NGSPICE) -b vlnggen -- $(CURDIR)/rtl/cosim/calibration_cosim.v \
-	  $(addprefix $(CURDIR)/,$(RTL)) -GOFFSET=$(call slice_offset,$1) -GWIDTH=$(call slice_width,$1) \
-	  > vlnggen.log 2>&1
-	test -f $$@
+cosim: $(COSIM)/product/calibration_cosim.so $(COSIM)/check/calibration_check_cosim.so
 
-$(COSIM)/check_$(call slice_name,$1)/calibration_check_cosim.so: benches/rtl/calibration_check_cosim.v $(RTL)
-	rm -rf $$(@D) && mkdir -p $$(@D)
-	cd $$(@D) && $(NGSPICE) -b vlnggen -- $(CURDIR)/benches/rtl/calibration_check_cosim.v \
-	  $(addprefix $(CURDIR)/,$(RTL)) -GOFFSET=$(call slice_offset,$1) -GWIDTH=$(call slice_width,$1) \
-	  > vlnggen.log 2>&1
-	test -f $$@
-endef
-$(foreach s,$(SLICES),$(eval $(call slice_rules,$s)))
+# vlnggen names the library after the first .v file; "--" keeps ngspice off Verilator's options
+$(COSIM)/product/calibration_cosim.so: rtl/cosim/calibration_cosim.v $(RTL)
+$(COSIM)/check/calibration_check_cosim.so: benches/rtl/calibration_check_cosim.v $(RTL)
+$(COSIM)/product/calibration_cosim.so $(COSIM)/check/calibration_check_cosim.so:
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && $(NGSPICE) -b vlnggen -- $(addprefix $(CURDIR)/,$^) > vlnggen.log 2>&1
+	test -f $@
+	cat $(@D)/*_obj_dir/inputs.h $(@D)/*_obj_dir/outputs.h | sed -n 's/^VL_DATA([0-9]*,\([a-z_]*\),.*/\1/p' \
+	  | tr '\n' ' ' | grep -qx '$(PORTS) '
 
 rtl-smoke:
 	mkdir -p build/rtl
@@ -46,13 +44,13 @@ rtl-smoke:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: cosim rtl-smoke unit
+test: setup cosim rtl-smoke unit
 
 # the whole modulator at one corner, figures on stdout
-modulator: cosim
+modulator: setup cosim
 	signoff sim signoff/modulator.toml modulator --corner $(CORNER)
 
-signoff: cosim
+signoff: setup cosim
 	signoff run signoff/modulator.toml
 
 clean:

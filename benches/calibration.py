@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 
@@ -9,32 +10,33 @@ sys.path.insert(0, ROOT)
 from ctsd.sndr import MeasurementError  # noqa: E402
 
 CELL = 0            # the cell that the check library calibrates
+REFERENCE = 7
 STEPS = 5           # codes compared again, from the result less two
 BITS = 7
+TOP_CODE = 2 ** BITS - 1
 TCLK = 50e-9
 COMPARISONS = BITS + STEPS
-# clocks: settling, seven bits, the final reset and five more comparisons, each 36 clocks
+# settling, seven comparisons, the final reset and five more comparisons, each 36 clocks
 CLOCKS = 32 + COMPARISONS * 36 + 40
+CONTROLS = (["sw_in", "int_rst", "cal", "ret_swap", "ret_dump", "fast"]
+            + ["dump%d" % cell for cell in range(8)]
+            + ["t%d_%d" % (cell, bit) for cell in range(7) for bit in range(BITS)])
 
-DECK = """Calibration of one DAC cell on the whole modulator
-.include {header}
+# Both decks hold the same kit devices in the same order, so one seed gives them
+# the same mismatch draws.
+COMMON = """.include {header}
 .include {netlist}
 .include {root}/cells/integrator1.spice
 .include {root}/cells/integrator2.spice
 .include {root}/cells/quantizer.spice
 .include {root}/cells/dac.spice
+.include {root}/cells/ctsd_core.spice
 .include {root}/cells/ctsd_modulator.spice
 .include {root}/benches/include/iref_source.sp
 .param tclk={tclk}
 .param tedge={{tclk/2}}
 .param tramp=0.5u
 .param trelease=1u
-.param tstop={tstop}
-
-.model calibration_control d_cosim simulation="{root}/build/cosim/check_control/calibration_check_cosim.so"
-.model calibration_trim_low d_cosim simulation="{root}/build/cosim/check_trim_low/calibration_check_cosim.so"
-.model calibration_trim_high d_cosim simulation="{root}/build/cosim/check_trim_high/calibration_check_cosim.so"
-
 .include {root}/benches/include/ip_stimulus.sp
 
 * INPUT DRIVER
@@ -42,18 +44,41 @@ DECK = """Calibration of one DAC cell on the whole modulator
 Ecm drive_cm 0 vcm 0 1
 Rinp drive_cm inp 100
 Rinn drive_cm inn 100
-Rcal cal_en_src cal_en 1k
+"""
+
+TRANSIENT = """Calibration of one DAC cell on the whole modulator
+.param vstart=0
+{common}
+.model calibration_logic d_cosim simulation="{root}/build/cosim/check/calibration_check_cosim.so"
 Vcal cal_en_src 0 pwl(0 0 {{tramp}} {{vdd}})
-
+Rcal cal_en_src cal_en 1k
 Xdut inp inn vcm iref clk rst_n cal_en q0 q1 q2 q3 q4 q5 q6 done vdd 0 ctsd_modulator
+.option klu bypass=1
 
-.tran 1n {{tstop}} 0 1n
 .control
-set num_threads=1
-save v(q3) v(xdut.int_rst) v(xdut.cal) v(xdut.v2p) v(xdut.v2n) {trims}
-run
-linearize v(q3) v(xdut.int_rst) v(xdut.cal) v(xdut.v2p) v(xdut.v2n) {trims}
-wrdata record.txt v(q3) v(xdut.int_rst) v(xdut.cal) v(xdut.v2p) v(xdut.v2n) {trims}
+* ngspice drops trtol to 1 when XSPICE devices are present, which doubles the time points
+set xtrtol=7
+save {saved}
+tran 5n {tstop}
+wrdata record.txt {saved}
+quit
+.endc
+.end
+"""
+
+STATIC = """Reference search of one DAC cell on the same circuit, clock stopped
+.param vstart={{vdd}}
+{common}
+Rdone done 0 1meg
+Xdut inp inn vcm iref clk ck q0 q1 q2 q3 q4 q5 q6 {controls} vdd 0 ctsd_core
+{sources}
+.option klu bypass=1
+
+.control
+save v(xdut.v1p) v(xdut.v1n)
+tran 5n {tstop}
+wrdata static.txt v(xdut.v1p) v(xdut.v1n)
+quit
 .endc
 .end
 """
@@ -66,19 +91,33 @@ set ngbehavior=hsa
 """
 
 
-def simulate(run, vdd):
-    trims = " ".join("v(xdut.t%d_%d)" % (CELL, bit) for bit in range(BITS))
-    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       root=ROOT, tclk=TCLK, tstop=(CLOCKS + 20) * TCLK, trims=trims)
-    with open(os.path.join(run, "calibration.sp"), "w") as handle:
+def run_ngspice(run, name, deck):
+    with open(os.path.join(run, name + ".sp"), "w") as handle:
         handle.write(deck)
     with open(os.path.join(run, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
-    with open(os.path.join(run, "calibration.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "calibration.sp"], cwd=run, stdout=log,
+    log = os.path.join(run, name + ".log")
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=run, stdout=output,
                                 stderr=subprocess.STDOUT, check=False)
-    if result.returncode != 0:
-        raise MeasurementError("ngspice failed, see calibration.log")
+    text = open(log).read()
+    if result.returncode != 0 or re.search(r"(?im)^\s*error", text):
+        raise MeasurementError("ngspice failed, see %s" % log)
+    return text
+
+
+def common(vdd):
+    return COMMON.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                         root=ROOT, tclk=TCLK)
+
+
+# TRANSIENT
+def calibrate(run, vdd):
+    trims = ["v(xdut.t%d_%d)" % (CELL, bit) for bit in range(BITS)]
+    saved = " ".join(["v(q3)", "v(xdut.int_rst)", "v(xdut.cal)", "v(xdut.xcore.v2p)",
+                      "v(xdut.xcore.v2n)"] + trims)
+    run_ngspice(run, "calibration", TRANSIENT.format(common=common(vdd), root=ROOT, saved=saved,
+                                                      tstop=(CLOCKS + 20) * TCLK))
     data = np.loadtxt(os.path.join(run, "record.txt"))
     if data.ndim != 2 or data.shape[1] != 2 * (5 + BITS):
         raise MeasurementError("record.txt does not hold the saved vectors")
@@ -96,11 +135,9 @@ def comparisons(time, values, vdd):
         starts = falling[falling < end]
         if starts.size == 0 or cal[end] < high:
             continue
-        start = starts[-1]
-        middle = (start + end) // 2
+        middle = (starts[-1] + end) // 2
         code = sum(1 << bit for bit in range(BITS) if values[middle, 5 + bit] > high)
-        read_time = time[end] + 0.6 * TCLK
-        weaker = np.interp(read_time, time, q3) > high
+        weaker = np.interp(time[end] + 0.6 * TCLK, time, q3) > high
         v2 = np.interp(time[end], time, v2p - v2n)
         found.append((code, bool(weaker), float(v2)))
     return found
@@ -114,29 +151,90 @@ def code_error(result, steps):
     return 3
 
 
+# DC REFERENCE
+HOLD = 600e-9       # each code and each placement; the trim legs settle slowly
+WINDOW = 12         # codes searched on either side of the SAR result
+
+
+def static_deck(vdd, codes):
+    """Integrators in reset, inputs closed and the gate-line filter bypassed, so v1 reads the cell
+    against the reference through Rz1. The first hold has the cell and the reference dumped (offset),
+    then each code is held twice, with the return units in either placement."""
+    controls = " ".join("c_" + name for name in CONTROLS)
+    waves = {name: [(0.0, 0.0)] for name in CONTROLS}
+    for name in ("sw_in", "int_rst", "cal", "fast") + tuple("dump%d" % cell for cell in range(8)):
+        waves[name] = [(0.0, vdd)]
+    waves["ret_dump"] = [(0.0, vdd)]
+
+    def step(name, start, value):
+        waves[name] += [(start, waves[name][-1][1]), (start + 1e-9, value)]
+
+    for name in ("ret_dump", "dump%d" % CELL, "dump%d" % REFERENCE):
+        step(name, HOLD, 0.0)
+    for index, code in enumerate(codes):
+        start = HOLD * (1 + 2 * index)
+        for bit in range(BITS):
+            step("t%d_%d" % (CELL, bit), start, vdd if code >> bit & 1 else 0.0)
+        step("ret_swap", start, 0.0)
+        step("ret_swap", start + HOLD, vdd)
+    sources = "\n".join("Vc_%s c_%s 0 pwl(%s)" % (name, name, " ".join("%.5g %.5g" % point for point in wave))
+                        for name, wave in waves.items())
+    return STATIC.format(common=common(vdd), controls=controls, sources=sources,
+                         tstop=HOLD * (1 + 2 * len(codes)))
+
+
+def dc_best_code(run, vdd, near):
+    """Code whose current is closest to the reference's, from v1 with the op-amp offset removed and
+    both placements of the return units averaged (positive reads weaker)."""
+    codes = list(range(max(near - WINDOW, 0), min(near + WINDOW, TOP_CODE) + 1))
+    run_ngspice(run, "static", static_deck(vdd, codes))
+    data = np.loadtxt(os.path.join(run, "static.txt"))
+    if data.ndim != 2 or data.shape[1] != 4:
+        raise MeasurementError("static.txt does not hold v1")
+    time, v1 = data[:, 0], data[:, 1] - data[:, 3]
+
+    def settled(end):
+        return float(np.interp(end - 2e-9, time, v1))
+
+    zero = settled(HOLD)
+    imbalance = {code: (settled(HOLD * (2 + 2 * index)) + settled(HOLD * (3 + 2 * index))) / 2 - zero
+                 for index, code in enumerate(codes)}
+    crossing = [code for below, code in zip(codes, codes[1:]) if imbalance[below] > 0 >= imbalance[code]]
+    if not crossing:
+        raise MeasurementError("the cell does not cross the reference within %d codes of the SAR result"
+                               % WINDOW)
+    with open(os.path.join(run, "static_codes.txt"), "w") as handle:
+        for code in codes:
+            handle.write("%d %.4e\n" % (code, imbalance[code]))
+    return min((crossing[0] - 1, crossing[0]), key=lambda code: abs(imbalance[code]))
+
+
 def main():
     run = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    time, values = simulate(run, vdd)
+    time, values = calibrate(run, vdd)
     found = comparisons(time, values, vdd)
     if len(found) != COMPARISONS:
         raise MeasurementError("found %d comparisons, expected %d" % (len(found), COMPARISONS))
     sar, steps = found[:BITS], found[BITS:]
     result = sar[-1][0] if sar[-1][1] else sar[-1][0] & ~1
-    expected_steps = [min(max(result - 2 + k, 0), 127) for k in range(STEPS)]
+    expected_steps = [min(max(result - 2 + k, 0), TOP_CODE) for k in range(STEPS)]
     if [code for code, _, _ in steps] != expected_steps:
         raise MeasurementError("stepped codes %s, expected %s" % ([c for c, _, _ in steps], expected_steps))
     with open(os.path.join(run, "comparisons.txt"), "w") as handle:
         for code, weaker, v2 in found:
             handle.write("%d %d %.6f\n" % (code, weaker, v2))
+    best = dc_best_code(run, vdd, result)
     print("code_error_lsb = %d" % code_error(result, steps))
     print("final_code = %d" % result)
     print("v2_read_mv = %.3f" % (1000 * sar[-1][2]))
+    print("dc_best_code = %d" % best)
+    print("sar_minus_dc_lsb = %d" % (result - best))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (MeasurementError, OSError, ValueError) as error:
+    except (MeasurementError, OSError, ValueError, KeyError) as error:
         print("calibration bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -3,6 +3,7 @@ Whole modulator at -3 dBFS, calibration off
 .include cells/integrator2.spice
 .include cells/quantizer.spice
 .include cells/dac.spice
+.include cells/ctsd_core.spice
 .include cells/ctsd_modulator.spice
 .include benches/include/iref_source.sp
 
@@ -10,15 +11,16 @@ Whole modulator at -3 dBFS, calibration off
 .param tclk={1/fclk}
 .param codes=512
 .param settle=64
-.param cycles=3
+.param cycles=1
 .param fin={cycles*fclk/codes}
 .param amplitude={0.8*0.7079}
 * first code of the record: supply ramp, reset, settling, then 64 codes
 .param tedge={tclk/2}
+.param vstart=0
 .param tramp=0.5u
 .param trelease=1u
-.param tstart=5u
-.param tstop={tstart + (settle + codes)*tclk}
+.param tstart=3u
+.param tstop={tstart + (settle + codes + 1)*tclk}
 .csparam tstart_cs={tstart}
 .csparam tclk_cs={tclk}
 .csparam codes_cs={codes}
@@ -26,11 +28,10 @@ Whole modulator at -3 dBFS, calibration off
 .csparam cycles_cs={cycles}
 .csparam vdd_cs={vdd}
 .csparam tedge_cs={tedge}
+.csparam tstop_cs={tstop}
 
 * CALIBRATION LOGIC
-.model calibration_control d_cosim simulation="$ROOT/build/cosim/control/calibration_cosim.so"
-.model calibration_trim_low d_cosim simulation="$ROOT/build/cosim/trim_low/calibration_cosim.so"
-.model calibration_trim_high d_cosim simulation="$ROOT/build/cosim/trim_high/calibration_cosim.so"
+.model calibration_logic d_cosim simulation="$ROOT/build/cosim/product/calibration_cosim.so"
 
 .include benches/include/ip_stimulus.sp
 
@@ -47,24 +48,18 @@ Rcal cal_en 0 1k
 
 Xdut inp inn vcm iref clk rst_n cal_en q0 q1 q2 q3 q4 q5 q6 done vdd 0 ctsd_modulator
 
-.tran 1n {tstop} 0 1n
-.meas tran supply_current avg i(Vsupply) from={tstart} to={tstop}
+.option klu bypass=1
 
 .control
-save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(clk) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(vcm) i(Vsupply) v(vdd)
-run
+* ngspice drops trtol to 1 when XSPICE devices are present, which doubles the time points
+set xtrtol=7
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(xdut.xcore.v1p) v(xdut.xcore.v1n) v(xdut.xcore.v2p) v(xdut.xcore.v2n) v(vcm) i(Vsupply)
+tran 5n $&tstop_cs
+meas tran supply_current avg i(Vsupply) from=$&tstart_cs to=$&tstop_cs
 let power_mw = -supply_current * vdd_cs * 1000
 echo "power_mw = $&power_mw"
-linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(vcm)
-wrdata record.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(vcm)
-let timing = vector(7)
-let timing[0] = tstart_cs
-let timing[1] = tclk_cs
-let timing[2] = codes_cs
-let timing[3] = settle_cs
-let timing[4] = cycles_cs
-let timing[5] = vdd_cs
-let timing[6] = tedge_cs
-wrdata timing.txt timing
+wrdata record.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(xdut.xcore.v1p) v(xdut.xcore.v1n) v(xdut.xcore.v2p) v(xdut.xcore.v2n) v(vcm)
+echo "$&tstart_cs $&tclk_cs $&codes_cs $&settle_cs $&cycles_cs $&vdd_cs $&tedge_cs" > timing.txt
+quit
 .endc
 .end

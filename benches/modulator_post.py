@@ -20,8 +20,10 @@ def read_columns(path, count):
 
 def main():
     run = os.environ["SIGNOFF_DIR"]
-    _, timing = read_columns(os.path.join(run, "timing.txt"), 1)
-    tstart, tclk, codes, settle, cycles, vdd, tedge = timing[:, 0]
+    timing = np.loadtxt(os.path.join(run, "timing.txt"))
+    if timing.shape != (7,):
+        raise MeasurementError("timing.txt does not hold the seven bench settings")
+    tstart, tclk, codes, settle, cycles, vdd, tedge = timing
     codes, settle = int(round(codes)), int(round(settle))
 
     time, values = read_columns(os.path.join(run, "record.txt"), 12)

@@ -1,5 +1,5 @@
 * SUPPLY
-Vsupply vdd_src 0 pwl(0 0 {tramp} {vdd})
+Vsupply vdd_src 0 pwl(0 {vstart} {tramp} {vdd})
 Rsupply vdd_src vdd 0.2
 Cdecouple vdd 0 200p
 

@@ -1,12 +1,12 @@
 // Calibration of one cell, then the same comparison stepped over the codes around its result.
 module calibration_check_cosim #(
-  parameter OFFSET = 0,
-  parameter WIDTH  = 15,
   parameter CELL   = 0,
   parameter STEPS  = 5
 ) (
-  input  wire [3:0]       in,   // clk rst_n cal_en q_mid
-  output wire [WIDTH-1:0] out
+  input  wire [3:0]  in,         // clk rst_n cal_en q_mid
+  output wire [14:0] control,    // dump[7:0] done bias_fast ret_dump ret_swap cal int_rst sw_in
+  output wire [27:0] trim_low,   // cells 0 to 3
+  output wire [20:0] trim_high   // cells 4 to 6
 );
 
   wire        clk = in[3];
@@ -104,6 +104,9 @@ module calibration_check_cosim #(
                             check_int_rst, 1'b0};
   wire [63:0] all        = stepping ? checking : converting;
 
-  assign out = all[OFFSET +: WIDTH];
+  // d_cosim reads no more than 31 bits of one vector, so the outputs leave in three
+  assign control   = all[14:0];
+  assign trim_low  = all[42:15];
+  assign trim_high = all[63:43];
 
 endmodule

@@ -1,10 +1,9 @@
-// Slice of the calibration outputs as one vector, for ngspice's d_cosim.
-module calibration_cosim #(
-  parameter OFFSET = 0,
-  parameter WIDTH  = 15
-) (
-  input  wire [3:0]       in,   // clk rst_n cal_en q_mid
-  output wire [WIDTH-1:0] out
+// Calibration controller with its outputs in three vectors, for ngspice's d_cosim.
+module calibration_cosim (
+  input  wire [3:0]  in,         // clk rst_n cal_en q_mid
+  output wire [14:0] control,    // dump[7:0] done bias_fast ret_dump ret_swap cal int_rst sw_in
+  output wire [27:0] trim_low,   // cells 0 to 3
+  output wire [20:0] trim_high   // cells 4 to 6
 );
 
   wire        sw_in, int_rst, cal, ret_swap, ret_dump, bias_fast, done;
@@ -27,10 +26,11 @@ module calibration_cosim #(
     .trim     (trim)
   );
 
-  // d_cosim reads at most 31 bits of a vector correctly, so the 64 outputs
-  // leave in three slices from three copies of the controller.
   wire [63:0] all = {trim, dump, done, bias_fast, ret_dump, ret_swap, cal, int_rst, sw_in};
 
-  assign out = all[OFFSET +: WIDTH];
+  // d_cosim reads no more than 31 bits of one vector, so the outputs leave in three
+  assign control   = all[14:0];
+  assign trim_low  = all[42:15];
+  assign trim_high = all[63:43];
 
 endmodule

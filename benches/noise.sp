@@ -1,0 +1,76 @@
+first integrator input noise with the dac parked at code 7
+* Input-referred noise from 100 Hz to 250 kHz is a .noise estimate, because ngspice devices are silent in a transient.
+* The integrated totals of ngspice are already rms values.
+.include cells/integrator1.spice
+.include cells/dac.spice
+.include benches/include/iref_source.sp
+
+Vdd vdd 0 {vdd}
+
+* BIAS FROM THE IREF PIN
+Xiref iref vdd 0 iref_source
+Xbias iref vcm ib_ota1 ib_ota2 ib_quant vbn vbl vbc vsh vbp vbpc fast vdd 0 bias
+Vfast fast 0 0
+XMload2 ib_ota2 ib_ota2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMload3 ib_quant ib_quant 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* DIFFERENTIAL INPUT
+* The DC servo centres v1 at the operating point; its time constant of 1e6 s leaves it open in band.
+Vdiff vd 0 dc 0 ac 1
+Gservo servo 0 v1p v1n 1u
+Cservo servo 0 1
+Ecmp np1 0 vcm 0 1
+Voffp np2 np1 0.4
+Eservop np3 np2 servo 0 1
+Edp np4 np3 vd 0 0.5
+Rsp np4 inp 100
+Ecmn nn1 0 vcm 0 1
+Voffn nn1 nn2 0.4
+Eservon nn2 nn3 servo 0 1
+Edn nn3 nn4 vd 0 0.5
+Rsn nn4 inn 100
+
+* FIRST INTEGRATOR AND DAC AT CODE 7
+Xint inp inn vg1p vg1n v1p v1n vcm ib_ota1 vdd 0 vdd 0 integrator1
+Xdac vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 vdd 0 0 0
++ 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd
++ 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd
++ vg1p vg1n vbn vbl vbc vsh vbp vbpc vdd 0 dac
+
+* DAC AND BIAS ALONE
+* A copy into ideal virtual grounds gives their share, referred to the input through 11.4 kOhm.
+Xiref2 iref2 vdd 0 iref_source
+Xbias2 iref2 vcm2 ib2_ota1 ib2_ota2 ib2_quant vbn2 vbl2 vbc2 vsh2 vbp2 vbpc2 fast vdd 0 bias
+XMload4 ib2_ota1 ib2_ota1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMload5 ib2_ota2 ib2_ota2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMload6 ib2_quant ib2_quant 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Evg2 vref2 0 vcm2 0 1
+Vsensep vg2p vref2 0
+Vsensen vg2n vref2 0
+Hshare share 0 POLY(2) Vsensep Vsensen 0 -11.4k 11.4k
+Xdac2 vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 vdd 0 0 0
++ 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd
++ 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd
++ vg2p vg2n vbn2 vbl2 vbc2 vsh2 vbp2 vbpc2 vdd 0 dac
+
+.control
+set num_threads=1
+op
+let v1 = v(v1p) - v(v1n)
+echo "v1 at the operating point $&v1"
+if abs(v1) > 0.05
+  echo "error: v1 is not centred"
+  quit 1
+end
+
+noise v(v1p, v1n) Vdiff dec 20 100 250k
+setplot noise2
+let input_uv = inoise_total * 1e6
+echo "input_uv = $&input_uv"
+
+noise v(share) Vdiff dec 20 100 250k
+setplot noise4
+let dac_bias_uv = onoise_total * 1e6
+echo "dac_bias_uv = $&dac_bias_uv"
+.endc
+.end
