@@ -9,7 +9,7 @@ COSIM := build/cosim
 # port order that the d_cosim instances in the decks assume
 PORTS := in control trim_low trim_high
 
-.PHONY: all setup cosim test rtl-smoke unit modulator signoff clean
+.PHONY: all setup cosim test rtl-smoke unit modulator modulator-3cycle signoff plots clean
 
 APT_PACKAGES := make g++ python3 python3-numpy python3-pytest
 
@@ -27,7 +27,7 @@ cosim: $(COSIM)/product/calibration_cosim.so $(COSIM)/check/calibration_check_co
 
 # vlnggen names the library after the first .v file; "--" keeps ngspice off Verilator's options
 $(COSIM)/product/calibration_cosim.so: rtl/cosim/calibration_cosim.v $(RTL)
-$(COSIM)/check/calibration_check_cosim.so: benches/rtl/calibration_check_cosim.v $(RTL)
+$(COSIM)/check/calibration_check_cosim.so: benches/rtl/calibration_check_cosim.v rtl/cosim/calibration_cosim.v $(RTL)
 $(COSIM)/product/calibration_cosim.so $(COSIM)/check/calibration_check_cosim.so:
 	rm -rf $(@D) && mkdir -p $(@D)
 	cd $(@D) && $(NGSPICE) -b vlnggen -- $(addprefix $(CURDIR)/,$^) > vlnggen.log 2>&1
@@ -50,8 +50,24 @@ test: setup cosim rtl-smoke unit
 modulator: setup cosim
 	signoff sim signoff/modulator.toml modulator --corner $(CORNER)
 
+# the plan's tone, 3 cycles in 512 codes, whose harmonics fall out of band
+modulator-3cycle: setup cosim
+	mkdir -p build/three_cycles
+	sed 's/^.param cycles=1$$/.param cycles=3/' benches/modulator.sp > build/three_cycles/modulator.sp
+	sed 's#^deck = "benches/modulator.sp"#deck = "build/three_cycles/modulator.sp"#' signoff/modulator.toml \
+	  > build/three_cycles/modulator.toml
+	grep -q 'build/three_cycles/modulator.sp' build/three_cycles/modulator.toml
+	signoff sim build/three_cycles/modulator.toml modulator --corner $(CORNER)
+
 signoff: setup cosim
 	signoff run signoff/modulator.toml
+
+# datasheet plots from the last signoff run (committed PNGs)
+PLOT_RUN ?= build/signoff/modulator/spec
+plots: setup
+	dpkg -s python3-matplotlib > /dev/null 2>&1 || \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-matplotlib > /dev/null
+	python3 doc/plots/make_plots.py $(PLOT_RUN)/modulator/tt $(PLOT_RUN)/calibration/tt_sample_1
 
 clean:
 	rm -rf build

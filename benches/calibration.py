@@ -9,21 +9,18 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from ctsd.sndr import MeasurementError  # noqa: E402
 
+import dac_trim  # noqa: E402
+
 CELL = 0            # the cell that the check library calibrates
-REFERENCE = 7
 STEPS = 5           # codes compared again, from the result less two
 BITS = 7
 TOP_CODE = 2 ** BITS - 1
 TCLK = 50e-9
 COMPARISONS = BITS + STEPS
-# settling, seven comparisons, the final reset and five more comparisons, each 36 clocks
-CLOCKS = 32 + COMPARISONS * 36 + 40
-CONTROLS = (["sw_in", "int_rst", "cal", "ret_swap", "ret_dump", "fast"]
-            + ["dump%d" % cell for cell in range(8)]
-            + ["t%d_%d" % (cell, bit) for cell in range(7) for bit in range(BITS)])
+INTERVAL = 30       # clocks of one comparison's integration
+# reset release, settling, the comparisons of 36 clocks each and the final reset
+TSTOP = 1e-6 + (32 + COMPARISONS * 36 + 6) * TCLK
 
-# Both decks hold the same kit devices in the same order, so one seed gives them
-# the same mismatch draws.
 COMMON = """.include {header}
 .include {netlist}
 .include {root}/cells/integrator1.spice
@@ -66,23 +63,6 @@ quit
 .end
 """
 
-STATIC = """Reference search of one DAC cell on the same circuit, clock stopped
-.param vstart={{vdd}}
-{common}
-Rdone done 0 1meg
-Xdut inp inn vcm iref clk ck q0 q1 q2 q3 q4 q5 q6 {controls} vdd 0 ctsd_core
-{sources}
-.option klu bypass=1
-
-.control
-save v(xdut.v1p) v(xdut.v1n)
-tran 5n {tstop}
-wrdata static.txt v(xdut.v1p) v(xdut.v1n)
-quit
-.endc
-.end
-"""
-
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -117,7 +97,7 @@ def calibrate(run, vdd):
     saved = " ".join(["v(q3)", "v(xdut.int_rst)", "v(xdut.cal)", "v(xdut.xcore.v2p)",
                       "v(xdut.xcore.v2n)"] + trims)
     run_ngspice(run, "calibration", TRANSIENT.format(common=common(vdd), root=ROOT, saved=saved,
-                                                      tstop=(CLOCKS + 20) * TCLK))
+                                                      tstop=TSTOP))
     data = np.loadtxt(os.path.join(run, "record.txt"))
     if data.ndim != 2 or data.shape[1] != 2 * (5 + BITS):
         raise MeasurementError("record.txt does not hold the saved vectors")
@@ -133,7 +113,8 @@ def comparisons(time, values, vdd):
     found = []
     for end in rising:
         starts = falling[falling < end]
-        if starts.size == 0 or cal[end] < high:
+        # a comparison integrates for the whole interval; mode changes give shorter pulses
+        if starts.size == 0 or cal[end] < high or time[end] - time[starts[-1]] < (INTERVAL - 2) * TCLK:
             continue
         middle = (starts[-1] + end) // 2
         code = sum(1 << bit for bit in range(BITS) if values[middle, 5 + bit] > high)
@@ -152,61 +133,11 @@ def code_error(result, steps):
 
 
 # DC REFERENCE
-HOLD = 600e-9       # each code and each placement; the trim legs settle slowly
-WINDOW = 12         # codes searched on either side of the SAR result
-
-
-def static_deck(vdd, codes):
-    """Integrators in reset, inputs closed and the gate-line filter bypassed, so v1 reads the cell
-    against the reference through Rz1. The first hold has the cell and the reference dumped (offset),
-    then each code is held twice, with the return units in either placement."""
-    controls = " ".join("c_" + name for name in CONTROLS)
-    waves = {name: [(0.0, 0.0)] for name in CONTROLS}
-    for name in ("sw_in", "int_rst", "cal", "fast") + tuple("dump%d" % cell for cell in range(8)):
-        waves[name] = [(0.0, vdd)]
-    waves["ret_dump"] = [(0.0, vdd)]
-
-    def step(name, start, value):
-        waves[name] += [(start, waves[name][-1][1]), (start + 1e-9, value)]
-
-    for name in ("ret_dump", "dump%d" % CELL, "dump%d" % REFERENCE):
-        step(name, HOLD, 0.0)
-    for index, code in enumerate(codes):
-        start = HOLD * (1 + 2 * index)
-        for bit in range(BITS):
-            step("t%d_%d" % (CELL, bit), start, vdd if code >> bit & 1 else 0.0)
-        step("ret_swap", start, 0.0)
-        step("ret_swap", start + HOLD, vdd)
-    sources = "\n".join("Vc_%s c_%s 0 pwl(%s)" % (name, name, " ".join("%.5g %.5g" % point for point in wave))
-                        for name, wave in waves.items())
-    return STATIC.format(common=common(vdd), controls=controls, sources=sources,
-                         tstop=HOLD * (1 + 2 * len(codes)))
-
-
-def dc_best_code(run, vdd, near):
-    """Code whose current is closest to the reference's, from v1 with the op-amp offset removed and
-    both placements of the return units averaged (positive reads weaker)."""
-    codes = list(range(max(near - WINDOW, 0), min(near + WINDOW, TOP_CODE) + 1))
-    run_ngspice(run, "static", static_deck(vdd, codes))
-    data = np.loadtxt(os.path.join(run, "static.txt"))
-    if data.ndim != 2 or data.shape[1] != 4:
-        raise MeasurementError("static.txt does not hold v1")
-    time, v1 = data[:, 0], data[:, 1] - data[:, 3]
-
-    def settled(end):
-        return float(np.interp(end - 2e-9, time, v1))
-
-    zero = settled(HOLD)
-    imbalance = {code: (settled(HOLD * (2 + 2 * index)) + settled(HOLD * (3 + 2 * index))) / 2 - zero
-                 for index, code in enumerate(codes)}
-    crossing = [code for below, code in zip(codes, codes[1:]) if imbalance[below] > 0 >= imbalance[code]]
-    if not crossing:
-        raise MeasurementError("the cell does not cross the reference within %d codes of the SAR result"
-                               % WINDOW)
-    with open(os.path.join(run, "static_codes.txt"), "w") as handle:
-        for code in codes:
-            handle.write("%d %.4e\n" % (code, imbalance[code]))
-    return min((crossing[0] - 1, crossing[0]), key=lambda code: abs(imbalance[code]))
+def dc_best_code(run):
+    """The dac_trim search on the DAC alone. The DAC and its bias come first in the core, so the
+    same seed gives them the same mismatch draws as in the transient."""
+    measured, low = dac_trim.search(run)
+    return dac_trim.figures(measured, low)["best_code_%d" % CELL]
 
 
 def main():
@@ -224,7 +155,7 @@ def main():
     with open(os.path.join(run, "comparisons.txt"), "w") as handle:
         for code, weaker, v2 in found:
             handle.write("%d %d %.6f\n" % (code, weaker, v2))
-    best = dc_best_code(run, vdd, result)
+    best = dc_best_code(run)
     print("code_error_lsb = %d" % code_error(result, steps))
     print("final_code = %d" % result)
     print("v2_read_mv = %.3f" % (1000 * sar[-1][2]))

@@ -5,18 +5,8 @@
 + t4_0 t4_1 t4_2 t4_3 t4_4 t4_5 t4_6 t5_0 t5_1 t5_2 t5_3 t5_4 t5_5 t5_6
 + t6_0 t6_1 t6_2 t6_3 t6_4 t6_5 t6_6
 + vdd vss
-* CLOCK
-Xclock clk ck ckb vdd vss clockgen
-
 * BIAS
 Xbias iref vcm ib_ota1 ib_ota2 ib_quant vbn vbl vbc vsh vbp vbpc fast vdd vss bias
-
-* LOOP FILTER
-Xint1 inp inn vg1p vg1n v1p v1n vcm ib_ota1 sw_in int_rst vdd vss integrator1
-Xint2 v1p v1n vg2p vg2n v2p v2n vcm ib_ota2 int_rst vdd vss integrator2
-
-* QUANTIZER
-Xquant v2p v2n ck ib_quant q0 q1 q2 q3 q4 q5 q6 vdd vss quantizer
 
 * DAC
 Xdac q0 q1 q2 q3 q4 q5 q6 ck cal dump0 dump1 dump2 dump3 dump4 dump5 dump6 dump7
@@ -26,4 +16,14 @@ Xdac q0 q1 q2 q3 q4 q5 q6 ck cal dump0 dump1 dump2 dump3 dump4 dump5 dump6 dump7
 + t4_0 t4_1 t4_2 t4_3 t4_4 t4_5 t4_6 t5_0 t5_1 t5_2 t5_3 t5_4 t5_5 t5_6
 + t6_0 t6_1 t6_2 t6_3 t6_4 t6_5 t6_6
 + vg1p vg1n vbn vbl vbc vsh vbp vbpc vdd vss dac
+
+* LOOP FILTER
+Xint1 inp inn vg1p vg1n v1p v1n vcm ib_ota1 sw_in int_rst vdd vss integrator1
+Xint2 v1p v1n vg2p vg2n v2p v2n vcm ib_ota2 int_rst vdd vss integrator2
+
+* QUANTIZER
+Xquant v2p v2n ck ib_quant q0 q1 q2 q3 q4 q5 q6 vdd vss quantizer
+
+* CLOCK
+Xclock clk ck ckb vdd vss clockgen
 .ends

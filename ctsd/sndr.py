@@ -1,5 +1,3 @@
-"""SNDR of modulator output codes: sinc3 sine fit for short transistor records."""
-
 import numpy as np
 
 LEVELS = 7  # thermometer outputs of the 3-bit quantizer

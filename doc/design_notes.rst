@@ -4,6 +4,39 @@ Design notes
 Each entry is a design failure met while building the first cut, with its
 cause and its fix. Figures name the bench and corner that gave them.
 
+Quantizer
+---------
+
+Preamp tail collapsed
+   pfet_01v8 has a threshold of 0.95 to 1.1 V at L of 0.18 um or more, so the
+   first preamp tail gave 3 uA instead of 40. Every analog PMOS of the
+   quantizer is pfet_01v8_lvt.
+
+Hysteresis and slow taps
+   Each tap carries every comparator gate below it, and the first strings ran
+   at 10 uA with 8 kOhm segments, which gave about 8 mV of hysteresis and 10 ns
+   of tap settling. The strings now carry 40 uA through 2 kOhm segments.
+
+Middle comparator hysteresis of 4 mV
+   The first SR latch loaded the regenerative latch with a capacitance that
+   depended on the stored bit. Equal inverters on both latch outputs ahead of a
+   NOR SR latch brought the hysteresis under 0.16 mV (comparator bench, tt).
+
+Outer offset over the limit at ss_cold
+   With a 20 um2 input pair and 1 to 2 um2 loads the outer comparator's offset
+   sigma was 6.27 mV at ss_cold over 30 samples (limit 6 mV), the middle one
+   5.46 mV. The load devices' mismatch, amplified by the cross-coupled pair,
+   was a large share. The input pair went to 30 um2 and the loads to four times
+   their area at the same W/L, which gave 4.49 and 5.84 mV (comparator bench,
+   ss_cold, 30 samples).
+
+Outer threshold depends on history
+   Near +0.48 V the n-string sink sits at the edge of saturation and disturbs
+   the gate line that it shares with the p sink. The outer threshold is 3.6 to
+   5.8 mV lower after a decision above it than after one below. The bench
+   searches each threshold from both sides and reports the centre; separate or
+   buffered sink gate lines are the next step.
+
 Op-amps and integrators
 -----------------------
 
@@ -49,6 +82,44 @@ ota2 UGF under the real quantizer
    bench, tt). Cc of ota2 was cut from 2.0 to 1.85 pF, which gives 103.5 MHz
    at tt and ff_hot, 125 C, with at least 66 degrees of phase margin.
 
+DAC, return and bias
+--------------------
+
+Gate line at 0 V in the operating point
+   The first pseudo-resistor of the gate-line filter, a PMOS with its gate on
+   its source, conducted almost nothing, and an abstol option added on the way
+   broke convergence. The option went, and the filter is now six long PMOS in
+   weak inversion biased from a wide replica, about 4e9 to 1.4e10 ohm from -40
+   to 125 C, so the corner sits well under 100 Hz.
+
+Long devices refused at ss
+   pfet_01v8 and nfet_01v8 with W of 0.42 um and L of 20 um stop ngspice at the
+   ss corner ("Pclm is not positive"). Long devices use W of 0.6 um or more, and
+   L stays at 20 um or less (the model bins end there).
+
+Filter without effect
+   The replica current was out by a factor of 1000, so the filter was only
+   15 MOhm. A wide short replica and six long devices in series fixed it.
+
+White noise on the filtered gate line
+   Once the filter worked, the trim ladders' inner nodes coupled 17 nV/rtHz onto
+   the high-impedance line through their gate capacitance. The ladders moved to
+   their own unfiltered line (vbl), and the gate line's share of the input noise
+   fell from about 42 to 4.4 uV (noise bench, tt, 125 C).
+
+Trim not monotonic at ff_hot
+   At 125 C the off-state leakage of the trim dump PMOS (L of 0.15 um) flowed
+   into the cell. Those PMOS are now 1 um long.
+
+Return cascode in triode
+   Long-channel pfet_01v8 has a threshold near 1 V, which left the return
+   cascode in triode with 0.1 V across its switch. The return uses lvt PMOS at
+   W/L of 2, lvt switches and a retuned cascode line.
+
+Noise integrated twice
+   The first noise bench read over 5,000 uV because it took the square root of
+   ngspice's integrated totals, which are already rms.
+
 Calibration logic in ngspice
 ----------------------------
 
@@ -63,3 +134,34 @@ Two d_cosim instances crash ngspice
    of one library, while one instance ran cleanly. The wrapper now has three
    output vectors in one instance, and the Makefile checks the port order that
    vlnggen produces.
+
+Whole modulator
+---------------
+
+Transient runs twice in batch mode
+   A deck with a ``.tran`` line and a ``run`` command in its control block ran
+   the transient twice under ``ngspice -b``, once for the control block and once
+   for batch mode. The modulator and calibration decks now hold the analysis in
+   the control block alone and end it with ``quit``.
+
+Four seconds a clock
+   The first whole-modulator transient took 4.8 s of CPU a clock (about 1,100
+   MOS devices, 5 Newton iterations a point, 130 points a clock). ngspice cuts
+   trtol from 7 to 1 whenever XSPICE devices are present, which doubles the time
+   points. The decks set ``xtrtol=7`` for the d_cosim instance, with
+   ``bypass=1`` and KLU, which brought the cost to about 1.9 s a clock (tt).
+   The chaotic code sequence differs from the strict run, so the two were not
+   compared point by point.
+
+Floating done pin at DC
+   The DC reference search of the calibration bench left the ``done`` pin with
+   only a capacitor on it, so every operating point failed over to a transient
+   operating point. A 1 MOhm load fixes it.
+
+Slow trim legs
+   A DC sweep of the trim code gave non-monotonic readings when each code was
+   held for 100 ns. The trim legs swing from vdd to about 0.55 V when switched
+   in and carry only nanoamperes, so they take microseconds to settle. The DC
+   search now holds each code for 600 ns. The same settling acts within the
+   calibration's 4-clock reset, which is one cause of the SAR code sitting
+   5 to 8 LSB above the DC best code (calibration bench, tt, two samples).

@@ -116,11 +116,18 @@ Second review
        third harmonic (352 kHz) is attenuated 24 dB more than the tone by the
        sinc3 filter, so a -55 dBc HD3 reads as -79 dBc.
      - high
-     - See the design notes for the run that decided the tone.
+     - The modulator bench now runs one cycle in 512 codes (39 kHz), so
+       harmonics 2 to 6 fall in band and reach the fit. The same bench with 3
+       cycles stays a make target and a listed miss (design notes).
      - ``main_tt`` and ``main``.
    * - Noise of the bias mirrors from the 10 uA iref is missing from the
        budget. Relative noise survives mirroring, and one 10 uA diode alone
        gives 34 uV at the input at 125 C.
      - high
-     - See the design notes for the bias chain and its measured share.
+     - The gate line is filtered by a pseudo-resistor of about 1e10 ohm with a
+       corner well under 100 Hz, bypassed for the first 32 clocks after reset
+       (``fast``). The trim ladders take an unfiltered line, since their inner
+       nodes coupled noise into the filtered one. The gate line's share is now
+       4.4 uV at tt, 125 C; the row itself is still open at ss_cold (design
+       notes).
      - ``noise``, whose bench holds the whole bias block from the iref pin.

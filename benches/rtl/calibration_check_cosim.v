@@ -11,28 +11,23 @@ module calibration_check_cosim #(
 
   wire        clk = in[3];
   wire        rst_n = in[2];
-  wire        sw_in, int_rst, cal, ret_swap, ret_dump, bias_fast, done;
-  wire [7:0]  dump;
-  wire [48:0] trim;
+  wire [14:0] product_control;
+  wire [27:0] product_trim_low;
+  wire [20:0] product_trim_high;
 
-  calibration #(
+  calibration_cosim #(
     .FIRST(CELL),
     .LAST (CELL)
-  ) controller (
-    .clk      (clk),
-    .rst_n    (rst_n),
-    .cal_en   (in[1]),
-    .q_mid    (in[0]),
-    .sw_in    (sw_in),
-    .int_rst  (int_rst),
-    .cal      (cal),
-    .ret_swap (ret_swap),
-    .ret_dump (ret_dump),
-    .bias_fast(bias_fast),
-    .done     (done),
-    .dump     (dump),
-    .trim     (trim)
+  ) product (
+    .in       (in),
+    .control  (product_control),
+    .trim_low (product_trim_low),
+    .trim_high(product_trim_high)
   );
+
+  wire [63:0] converting = {product_trim_high, product_trim_low, product_control};
+  wire        done = product_control[6];
+  wire [48:0] trim = converting[63:15];
 
   // STEPPING
   // Once the controller is done, its result is compared again at the result
@@ -99,7 +94,6 @@ module calibration_check_cosim #(
     check_trim[CELL*7 +: 7] = step_code[6:0];
   end
 
-  wire [63:0] converting = {trim, dump, done, bias_fast, ret_dump, ret_swap, cal, int_rst, sw_in};
   wire [63:0] checking   = {check_trim, check_dump, 1'b0, 1'b0, !check_steer, check_swap, 1'b1,
                             check_int_rst, 1'b0};
   wire [63:0] all        = stepping ? checking : converting;

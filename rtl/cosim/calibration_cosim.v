@@ -1,5 +1,8 @@
 // Calibration controller with its outputs in three vectors, for ngspice's d_cosim.
-module calibration_cosim (
+module calibration_cosim #(
+  parameter FIRST = 0,
+  parameter LAST  = 6
+) (
   input  wire [3:0]  in,         // clk rst_n cal_en q_mid
   output wire [14:0] control,    // dump[7:0] done bias_fast ret_dump ret_swap cal int_rst sw_in
   output wire [27:0] trim_low,   // cells 0 to 3
@@ -10,7 +13,10 @@ module calibration_cosim (
   wire [7:0]  dump;
   wire [48:0] trim;
 
-  calibration controller (
+  calibration #(
+    .FIRST(FIRST),
+    .LAST (LAST)
+  ) controller (
     .clk      (in[3]),
     .rst_n    (in[2]),
     .cal_en   (in[1]),

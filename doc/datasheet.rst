@@ -1,0 +1,82 @@
+Datasheet
+=========
+
+Second-order continuous-time delta-sigma modulator, SKY130
+------------------------------------------------------------
+
+The modulator converts a 1.6 V peak-to-peak differential input at a 20 MHz clock
+into a 3-bit thermometer code for a decimation filter that follows it. Its band
+is 250 kHz (OSR 40). A start-up calibration trims the seven feedback DAC cells
+against a reference cell. Every figure below names the bench and corner that
+gave it; all come from schematic netlists with estimated wire loads, since no
+block is drawn yet.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Supply
+     - 1.7 to 1.9 V
+   * - Temperature
+     - -40 to 125 C
+   * - Clock
+     - 20 MHz, duty 50 +-2 % (the duty sets the loop delay)
+   * - Reference current
+     - 10 uA into iref, from a bandgap voltage over a res_high_po resistor
+   * - Full scale
+     - 1.6 V peak-to-peak differential, common mode at vcm
+   * - Process corners
+     - tt (1.8 V, 27 C); ss_cold (ss, 1.7 V, -40 C, res and cap high);
+       ff_hot (ff, 1.9 V, 125 C, res and cap low)
+
+Performance
+-----------
+
+PERFORMANCE_TABLE
+
+Calibration
+-----------
+
+With cal_en high, the controller waits 32 clocks after rst_n rises while the
+gate-line filter is bypassed, then opens the input switches and dumps every
+idle cell. For each cell and each trim bit, MSB first, it resets both
+integrators for 4 clocks, steers the cell to vg1p, the reference cell to vg1n
+and one return unit to each side for 30 clocks, and reads the middle
+comparator one clock later. The return units swap sides for the middle half of
+the interval. A bit takes 36 clocks, a cell 252 and all seven cells 1,764
+(88 us), after which the controller resets the integrators for 4 clocks, closes
+the input switches and raises done. With cal_en low every trim stays at mid code
+64 and conversion starts after the 32 settling clocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Trim range and step
+     - +-3 % in 127 steps of about 4.7 nA (0.047 %)
+   * - Interval, reset, settling
+     - 30, 4 and 32 clocks (RTL parameters)
+
+Plots
+-----
+
+.. image:: plots/modulator_tt.png
+
+The modulator's codes and their sinc3-filtered output at tt, with the residual
+of the sine fit.
+
+.. image:: plots/calibration_tt.png
+
+v2 at the read edge of each comparison while cell 0 is calibrated, with the
+trial code above each bar.
+
+Open items
+----------
+
+The figures that are not met yet, and the parts that are not built yet, are
+listed in the README and on the pending list.

@@ -1,0 +1,58 @@
+import os
+import sys
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
+from ctsd.sndr import codes_to_values, sinc_kernel, sine_fit  # noqa: E402
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+
+
+def modulator_output(folder, name):
+    codes = np.loadtxt(os.path.join(folder, "codes.txt"))
+    values = codes_to_values(codes)
+    kernel = sinc_kernel(40)
+    settle = kernel.size - 1
+    filtered = np.convolve(values, kernel)[settle:values.size]
+    amplitude, residual = sine_fit(filtered, 1 / values.size)
+    index = np.arange(values.size)
+    figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True)
+    axes[0].step(index, codes, where="post", linewidth=0.6, color="0.5", label="q[6:0] count")
+    # drawn at the filter's group delay, so that it lies over the codes
+    axes[0].plot(index[settle:] - settle / 2, 3.5 + 3.5 * filtered, color="C0", label="sinc3 output")
+    axes[0].set_ylabel("code")
+    axes[0].legend(loc="upper right", fontsize=7)
+    axes[1].plot(index[settle:] - settle / 2, residual * 3.5 * 1000, color="C3", linewidth=0.8)
+    axes[1].set_ylabel("fit residual (0.001 code)")
+    axes[1].set_xlabel("clock")
+    sndr = 10 * np.log10(amplitude ** 2 / 2 / np.mean(residual ** 2))
+    axes[0].set_title("Modulator, tt, -3 dBFS, 1 cycle in 512 codes: sinc3 SNDR %.1f dB" % sndr, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(os.path.join(HERE, name), dpi=90)
+
+
+def calibration_steps(folder, name):
+    data = np.loadtxt(os.path.join(folder, "comparisons.txt"))
+    figure, axis = plt.subplots(figsize=(6.4, 3.0))
+    index = np.arange(1, data.shape[0] + 1)
+    colours = ["C3" if weaker else "C0" for weaker in data[:, 1]]
+    axis.bar(index, data[:, 2] * 1000, color=colours)
+    for position, code in zip(index, data[:, 0]):
+        axis.annotate("%d" % code, (position, 0), textcoords="offset points", xytext=(0, 3),
+                      ha="center", fontsize=7)
+    axis.axvline(7.5, color="0.6", linewidth=0.6)
+    axis.set_xlabel("comparison (seven SAR bits, then five stepped codes)")
+    axis.set_ylabel("v2 at the read edge (mV)")
+    axis.set_title("Calibration of cell 0, tt, sample 1 (red: cell weaker than the reference)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(os.path.join(HERE, name), dpi=90)
+
+
+if __name__ == "__main__":
+    modulator_output(sys.argv[1], "modulator_tt.png")
+    calibration_steps(sys.argv[2], "calibration_tt.png")
