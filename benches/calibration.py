@@ -19,7 +19,7 @@ TCLK = 50e-9
 COMPARISONS = BITS + STEPS
 INTERVAL = 30       # clocks of one comparison's integration
 # reset release, settling, the comparisons of 36 clocks each and the final reset
-TSTOP = 1e-6 + (32 + COMPARISONS * 36 + 6) * TCLK
+TSTOP = 1e-6 + (32 + COMPARISONS * 36 + 20) * TCLK
 
 COMMON = """.include {header}
 .include {netlist}

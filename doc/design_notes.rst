@@ -159,9 +159,46 @@ Floating done pin at DC
    operating point. A 1 MOhm load fixes it.
 
 Slow trim legs
-   A DC sweep of the trim code gave non-monotonic readings when each code was
-   held for 100 ns. The trim legs swing from vdd to about 0.55 V when switched
-   in and carry only nanoamperes, so they take microseconds to settle. The DC
-   search now holds each code for 600 ns. The same settling acts within the
-   calibration's 4-clock reset, which is one cause of the SAR code sitting
-   5 to 8 LSB above the DC best code (calibration bench, tt, two samples).
+   A transient sweep of the trim code on the whole core gave non-monotonic
+   readings when each code was held for 100 ns. The trim legs swing from vdd
+   to about 0.55 V when switched in and carry only nanoamperes, so they take
+   microseconds to settle. The same settling acts within the calibration's
+   4-clock reset and biases every comparison after a trim change, which the
+   SAR code less the DC best code shows. Dumping the legs into a node near the
+   cell's source node, through a small cascode, is the next step; it should
+   also remove the 2 LSB step at the 63 to 64 code change.
+
+DC reference too slow on the whole core
+   The calibration bench first searched the DC best code on the whole core,
+   with the integrators in reset and v1 read through Rz1. Each operating point
+   needed true gmin stepping (24 s), and transient holds long enough for the
+   trim legs cost 10 to 20 minutes a run. The search now runs the dac_trim
+   search on the DAC and its bias alone. Both come first in the core, so with
+   the same seed their mismatch draws are the same as in the transient: the
+   bias lines of the two decks agreed within 1e-9 V in an operating point
+   with mismatch (seed 1, tt), and the whole core agreed with the core inside
+   the full modulator within 1 uV at every node, while the same core without
+   mismatch differed from them by up to 1.8 V at the comparator outputs.
+
+Tone of the modulator bench
+   The plan's tone, 3 cycles in 512 codes (117 kHz), puts the third harmonic
+   at 352 kHz, where the sinc3 filter attenuates it 24 dB more than the tone.
+   The bench now runs 1 cycle (39 kHz), so harmonics 2 to 6 are in band. With
+   3 cycles the same circuit read 65.5 dB at tt with every harmonic under
+   -76 dBc, so that record is limited by noise, and its tone is 2.4 dB down in
+   the filter. That run was made before the ota2 and comparator changes above;
+   ``make modulator-3cycle`` repeats it, and it stays on the pending list.
+
+Second harmonic limits the sinc3 SNDR
+   A fit of harmonics 2 and 3 beside the tone leaves 85 dB or more of SNR in
+   the 1-cycle records, so the residual is mostly second harmonic: -71.6 dBc at
+   tt, -65.4 dBc at ss_cold and -65.0 dBc at ff_hot (modulator bench, first
+   corner runs, no mismatch). A nominal, fully differential circuit should
+   cancel even orders, so a p/n asymmetry is at work. A regression on the
+   number of cells that switch each clock explains only 1.5 to 2.5 dB of it, so
+   it is not mainly the asymmetric switching of the DAC cells. The record of
+   512 codes is too short to separate more causes; the long records of the
+   model are the way to find it. Candidates still open: the DAC cell's
+   retiming latch, whose two outputs reach the p and n steering drivers through
+   different numbers of inverters, and the ladder, where comparator k compares
+   tap k of the p string with tap 6 - k of the n string.
