@@ -36,7 +36,42 @@ Operating conditions
 Performance
 -----------
 
-PERFORMANCE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Conditions (bench)
+   * - sinc3 SNDR, -3 dBFS, 1 cycle in 512 codes, calibration off
+     - 74.2 dB at tt, 69.4 dB at ss_cold, 67.2 dB at ff_hot
+     - modulator
+   * - Supply power while converting
+     - 4.57 mW at tt
+     - modulator
+   * - Peak swing of v1 and v2 from vcm, a side
+     - 0.13 and 0.33 V at tt; 0.42 and 0.56 V at ff_hot
+     - modulator
+   * - ota1 DC gain, UGF, phase margin, CM loop phase margin (worst)
+     - 52.4 dB, 116.8 MHz, 60.5 deg, 59.9 deg
+     - ota1, ff_hot, 125 C, worst of conversion, calibration and reset
+   * - ota2 UGF, phase margin, CM loop phase margin (worst)
+     - 101.3 MHz (tt, 125 C), 66.3 deg, 59.2 deg (ff_hot, 125 C)
+     - ota2, loaded by the quantizer
+   * - Comparator offset sigma, middle and highest threshold
+     - 4.49 and 5.84 mV (ss_cold); 4.29 and 5.14 mV (tt)
+     - comparator, 30 samples
+   * - Input-referred noise, 100 Hz to 250 kHz (.noise estimate)
+     - 33.4 uV at tt, 125 C; 35.8 uV at ss_cold, 125 C
+     - noise, DAC at code 7
+   * - DAC cell spread from the mean of seven, trimmed and untrimmed
+     - 0.080 % and 0.45 % (worst of 8 samples)
+     - dac_trim, ff_hot and ss_cold
+   * - Calibration of one cell, distance from its stepped transition
+     - 0 LSB at every corner, 2 samples each
+     - calibration
+   * - SAR code less the DC best code (common offset of the trim path)
+     - -1 to +5 LSB
+     - calibration
 
 Calibration
 -----------

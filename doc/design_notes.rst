@@ -202,3 +202,11 @@ Second harmonic limits the sinc3 SNDR
    retiming latch, whose two outputs reach the p and n steering drivers through
    different numbers of inverters, and the ladder, where comparator k compares
    tap k of the p string with tap 6 - k of the n string.
+
+Swing over budget at ff_hot
+   At ff_hot, where RC sits near 0.8 of nominal, v1 peaked at 0.42 V and v2 at
+   0.56 V a side from vcm (modulator bench, sign-off run), against the 0.45 V
+   a side that the plan budgets. ota2's output stage compresses there, which
+   fits the lowest SNDR of the three corners (67.2 dB); at tt the peaks are
+   0.13 and 0.33 V. Scaling v2 down at low RC, or more swing in ota2, is the
+   next step.

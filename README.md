@@ -59,7 +59,46 @@ The resistors Rz1 and Rz2 give the direct path that absorbs the half-clock DAC d
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic netlists with estimated wire loads (no block is drawn
+yet), from one `signoff run signoff/modulator.toml` inside `.ci/run` on a fresh clone, the
+worst over the corners and temperatures that the row names. The corners are tt (1.8 V,
+27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high) and ff_hot (ff, 1.9 V, 125 C, res and
+cap low).
+
+| Row | Limit | Figure | Bench | Where | Status |
+|---|---|---|---|---|---|
+| main_tt | >= 70 dB | 74.2 dB | modulator (sinc3 SNDR, -3 dBFS, 1 cycle in 512 codes) | tt | met |
+| main | >= 70 dB | 67.2 dB (69.4 at ss_cold) | modulator | ff_hot | pending |
+| power | <= 6.5 mW | 4.57 mW | modulator (supply current while converting) | tt | met |
+| ota1_gain | >= 50 dB | 52.4 dB | ota1 (worst of conversion, calibration, reset) | ff_hot, 125 C | met |
+| ota1_ugf | >= 60 MHz | 116.8 MHz | ota1 | ff_hot, 125 C | met |
+| ota1_pm | >= 55 deg | 60.5 deg | ota1 | ff_hot, 125 C | met |
+| ota1_cm_pm | >= 45 deg | 59.9 deg | ota1 | ff_hot, 125 C | met |
+| ota2_pm | >= 45 deg | 66.3 deg | ota2 (loaded by the quantizer) | ff_hot, 125 C | met |
+| ota2_cm_pm | >= 45 deg | 59.2 deg | ota2 | ff_hot, 125 C | met |
+| ota2 UGF (project goal) | >= 100 MHz | 101.3 MHz | ota2 | tt, 125 C | met; the goal itself is pending, since signoff's goals see only row figures |
+| comparator_offset | sigma <= 6 mV | 4.49 mV | comparator, 30 samples | ss_cold | met |
+| comparator_offset_outer | sigma <= 6 mV | 5.84 mV | comparator, 30 samples | ss_cold | met |
+| noise | <= 35 uV | 35.83 uV (.noise estimate) | noise (DAC at code 7, bias from the iref pin) | ss_cold, 125 C | pending |
+| dac_match | <= 0.08 % | 0.0803 % | dac_trim, 8 samples | ff_hot | pending |
+| dac_untrimmed (stretch) | <= 3 % | 0.45 % | dac_trim, 8 samples | ss_cold | met |
+| calibration | <= 1 LSB | 0 LSB | calibration (whole IP, d_cosim), 2 samples | every corner | met |
+| sndr, sndr_stretch, sndr_uncalibrated | >= 68, 74, 60 dB | not built | model | | pending |
+| agreement | <= 0.3 % FS | not built | agreement | | pending |
+| logic_bench, logic_reset, flow_* | | not built | logic, flow | | pending |
+
+The modulator bench also prints the peak swings of v1 and v2 from vcm: 0.13 and 0.33 V a
+side at tt, but 0.42 and 0.56 V at ff_hot, over the plan's 0.45 V.
+
+The calibration bench also prints, at each corner and sample, the final code (63 to 73),
+v2 at the last read edge (-0.4 to 47 mV) and the SAR code less the DC best code of the same
+cell (-1 to +5 LSB), which is the common offset of the trim path.
+
+Pending, beside the rows above: the loop model and its two rows, the drawn DAC array with
+its configuration of kind analog, the logic bench, reset test and flow, and the planted
+faults of the model, the layout and the logic. The modulator bench with the plan's tone of
+3 cycles in 512 codes is a listed miss (65.5 dB at tt, `make modulator-3cycle`). The full
+list, with reasons, is signoff/pending.
 
 ## Running it
 
@@ -83,7 +122,17 @@ libraries and runs the RTL smoke test and the unit tests alone.
 
 ## Run time
 
-CPU_TIME
+One clock of the whole modulator (about 1,100 MOS devices and the d_cosim controller)
+costs about 1.9 s of CPU at tt when it runs alone, after the decks raise ngspice's
+truncation tolerance for XSPICE devices back to 7 (design notes). The modulator run
+(636 clocks) then takes about 20 minutes and the calibration run (about 500 clocks, then
+a DC trim search of 2.5 minutes) about 19 minutes. Under a full sign-off run, with all
+eight cores busy, each took about 25 minutes.
+
+A whole `.ci/run` on a fresh clone with 8 cores took 58 minutes of wall time and
+315 CPU-minutes, which is over the 30-minute aim (CI allows 120). The six calibration
+runs and the three modulator runs set it; the comparator's 90 mismatch runs take another
+100 CPU-minutes.
 
 ## Documents
 
