@@ -21,7 +21,9 @@ INTERVAL = 30       # clocks of one comparison's integration
 # reset release, settling, the comparisons of 36 clocks each and the final reset
 TSTOP = 1e-6 + (32 + COMPARISONS * 36 + 20) * TCLK
 
-COMMON = """.include {header}
+TRANSIENT = """Calibration of one DAC cell on the whole modulator
+.param vstart=0
+.include {header}
 .include {netlist}
 .include {root}/cells/integrator1.spice
 .include {root}/cells/integrator2.spice
@@ -41,11 +43,7 @@ COMMON = """.include {header}
 Ecm drive_cm 0 vcm 0 1
 Rinp drive_cm inp 100
 Rinn drive_cm inn 100
-"""
 
-TRANSIENT = """Calibration of one DAC cell on the whole modulator
-.param vstart=0
-{common}
 .model calibration_logic d_cosim simulation="{root}/build/cosim/check/calibration_check_cosim.so"
 Vcal cal_en_src 0 pwl(0 0 {{tramp}} {{vdd}})
 Rcal cal_en_src cal_en 1k
@@ -86,18 +84,14 @@ def run_ngspice(run, name, deck):
     return text
 
 
-def common(vdd):
-    return COMMON.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                         root=ROOT, tclk=TCLK)
-
-
 # TRANSIENT
-def calibrate(run, vdd):
+def calibrate(run):
     trims = ["v(xdut.t%d_%d)" % (CELL, bit) for bit in range(BITS)]
     saved = " ".join(["v(q3)", "v(xdut.int_rst)", "v(xdut.cal)", "v(xdut.xcore.v2p)",
                       "v(xdut.xcore.v2n)"] + trims)
-    run_ngspice(run, "calibration", TRANSIENT.format(common=common(vdd), root=ROOT, saved=saved,
-                                                      tstop=TSTOP))
+    run_ngspice(run, "calibration", TRANSIENT.format(header=os.environ["SIGNOFF_HEADER"],
+                                                      netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
+                                                      tclk=TCLK, saved=saved, tstop=TSTOP))
     data = np.loadtxt(os.path.join(run, "record.txt"))
     if data.ndim != 2 or data.shape[1] != 2 * (5 + BITS):
         raise MeasurementError("record.txt does not hold the saved vectors")
@@ -143,7 +137,7 @@ def dc_best_code(run):
 def main():
     run = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    time, values = calibrate(run, vdd)
+    time, values = calibrate(run)
     found = comparisons(time, values, vdd)
     if len(found) != COMPARISONS:
         raise MeasurementError("found %d comparisons, expected %d" % (len(found), COMPARISONS))
