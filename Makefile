@@ -9,7 +9,7 @@ COSIM := build/cosim
 # port order that the d_cosim instances in the decks assume
 PORTS := in control trim_low trim_high
 
-.PHONY: all setup cosim test rtl-smoke unit modulator modulator-3cycle signoff plots clean
+.PHONY: all setup cosim test rtl-smoke unit modulator modulator-3cycle crossings signoff plots clean
 
 APT_PACKAGES := make g++ python3 python3-numpy python3-pytest
 
@@ -58,6 +58,20 @@ modulator-3cycle: setup cosim
 	  > build/three_cycles/modulator.toml
 	grep -q 'build/three_cycles/modulator.sp' build/three_cycles/modulator.toml
 	signoff sim build/three_cycles/modulator.toml modulator --corner $(CORNER)
+
+# crossed corners, outside CI: each block's shortest bench once, the modulator at both RC ends
+CROSSINGS       := ss_cold_low_rc ff_hot_high_rc sf fs
+CROSSING_BLOCKS := ota1 ota2 comparator noise dac_trim
+crossings: setup cosim
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $(CROSSING_BLOCKS) --corner $$corner --samples 0 \
+	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
+	  status=$$?; cat build/crossings/$$corner.log; [ $$status -eq 0 ] || exit 1; done
+	for corner in ss_cold_low_rc ff_hot_high_rc; do \
+	  signoff sim benches/crossings.toml modulator --corner $$corner --samples 0 \
+	    --out build/crossings/$${corner}_modulator > build/crossings/$${corner}_modulator.log 2>&1; \
+	  status=$$?; cat build/crossings/$${corner}_modulator.log; [ $$status -eq 0 ] || exit 1; done
 
 signoff: setup cosim
 	signoff run signoff/modulator.toml
