@@ -9,7 +9,7 @@ COSIM := build/cosim
 # port order that the d_cosim instances in the decks assume
 PORTS := in control trim_low trim_high
 
-.PHONY: all setup cosim test rtl-smoke unit modulator modulator-3cycle signoff plots clean
+.PHONY: all setup cosim test rtl-smoke unit modulator modulator-3cycle signoff plots layout layout-plot clean
 
 APT_PACKAGES := make g++ python3 python3-numpy python3-pytest
 
@@ -68,6 +68,23 @@ plots: setup
 	dpkg -s python3-matplotlib > /dev/null 2>&1 || \
 	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-matplotlib > /dev/null
 	python3 doc/plots/make_plots.py $(PLOT_RUN)/modulator/tt $(PLOT_RUN)/calibration/tt_sample_1
+
+# DAC array layout, drawn by Magic from the kit's device generators
+# Magic ends quietly on a Tcl error, so its log is searched and the GDS must be new.
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	test -f "$(MAGICRC)" || { echo "no Magic start-up file under PDK_ROOT ($(PDK_ROOT))" >&2; exit 1; }
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/dac_array.tcl \
+	  < /dev/null > magic.log 2>&1
+	! grep -i "error" build/layout/magic.log
+	test -s build/layout/dac_array.gds
+
+# picture of the array for the documents (committed PNG)
+layout-plot: layout
+	klayout -zz -r doc/plots/dac_array_plot.py -rd gds=build/layout/dac_array.gds -rd png=doc/plots/dac_array.png
+	test -s doc/plots/dac_array.png
 
 clean:
 	rm -rf build
