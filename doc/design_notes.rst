@@ -120,6 +120,94 @@ Noise integrated twice
    The first noise bench read over 5,000 uV because it took the square root of
    ngspice's integrated totals, which are already rms.
 
+DAC array layout
+----------------
+
+The main current sources of the eight DAC cells are drawn by
+``layout/dac_array.tcl`` in Magic from the kit's nfet_01v8 generator. Each
+segment is one finger of W 5.4 um and L 20 um inside its own guard ring, and
+each cell has four segments, one in every row of a 4 x 8 array, placed
+point-symmetric about the array centre. A whole ring of 28 dummies surrounds
+the array. Every segment has its source on the left and its drain on the
+right, so the current flows the same way in all of them.
+
+.. image:: plots/dac_array.png
+
+The picture is made from the built GDS by ``make layout-plot``, with each
+segment marked by its cell and each dummy by a dash.
+
+Each row carries eight metal3 drain tracks over the gates, between two vss
+shield tracks, and a vbn track above them. Every segment has the same metal2
+drain stub across all eight tracks, with its via on its own cell's track, so
+each track crosses the same metal in every column. The tracks end on eight
+metal2 drain spines at the right, which lie between two vss shields. vss
+reaches the rows from rails on both sides and a bus below, and vbn from
+spines at both ends and a bus above. Each source is tied to its own guard
+ring in local interconnect, which is the only substrate tap, so vss is the
+one ground.
+
+=========  =======  =========================
+Port       Layer    Place
+=========  =======  =========================
+d0 to d7   metal2   top ends of the drain spines
+vbn        metal3   middle of the bus above
+vss        metal3   middle of the bus below
+=========  =======  =========================
+
+``signoff/dac_array.toml`` holds the array for DRC, LVS and extraction
+(capacitance only). Its own rows come from ``layout/array_check.py``, which
+extracts the devices and nets of the GDS with KLayout and reads the
+capacitors of the extracted netlist. The centre is the middle of the active
+segments' extent, so a swap of two segments cannot move it.
+
+==================  ===========  ==============================================
+Row                 Limit        Figure (built layout, extracted netlist)
+==================  ===========  ==============================================
+array_centroid      0.1 um       0 um, worst cell
+array_orientation   0            0 segments in another orientation
+array_dummies       0            0 of 28 ring places empty
+array_drain_cap     1 %          0.64 % (229.7 to 231.2 fF)
+DRC, LVS                         0 errors, match (60 devices extracted)
+dac_match           0.08 %       0.0575 % (ff_hot, worst of 8 samples a corner)
+==================  ===========  ==============================================
+
+The dac_match figure was taken with the trim bench's current window widened
+from 15 to 25 uA (next entry), on the extracted array with the schematic
+cells, return and bias. The row stays pending in this configuration for that
+reason, and because signoff judges a row whose bench holds undrawn cells on
+its schematic item alone.
+
+Unit current outside the trim bench's window
+   With W 5.4 um and the bias whose gate diode is still sized for 10 uA
+   units, the extracted units carry 14.6 to 15.0 uA at tt and 15.9 to
+   16.2 uA at ff_hot. The dac_trim bench refuses any current above 15 uA, so
+   sample 8 at tt gave no figure, and at ff_hot even the reference lies above
+   the window, so all eight samples failed there. A copy of the bench with the
+   window at 25 uA gave a worst spread of 0.0348 % at tt, 0.0222 % at
+   ss_cold and 0.0575 % at ff_hot (8 samples each), and an untrimmed spread
+   of 0.08 to 0.27 %. The window moves with the 14.3 uA unit, and until then
+   dac_match on the drawn array stays pending.
+
+Via1 on the generator's strips
+   The generator's source, drain and gate strips in metal1 are 0.23 um wide,
+   narrower than a via1 with its enclosure, and the first build had 1,216
+   Magic DRC errors (via.5a). Each via1 now gets a metal1 pad that runs
+   0.1 um past it along the strip.
+
+Build error hidden by Magic
+   A Tcl procedure named ``snap`` replaced Magic's own command of that name,
+   which the generator calls, and the script stopped there while Magic still
+   exited with 0. The build now removes the old GDS first, searches Magic's
+   log for errors and requires a new GDS.
+
+Drain load above the estimate
+   The schematic carried 10 fF of estimated wire on each drain. The extracted
+   drains carry 230 fF each, of which about 99 fF is coupling to each
+   neighbouring drain track, since each pair runs side by side for four rows
+   of 220 um. The spread between the eight drains is 0.64 %. Its effect on
+   the switching of the cells has not been simulated on the whole modulator
+   yet.
+
 Calibration logic in ngspice
 ----------------------------
 
