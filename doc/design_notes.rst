@@ -166,7 +166,7 @@ Row                 Limit        Figure (built layout, extracted netlist)
 array_centroid      0.1 um       0 um, worst cell
 array_orientation   0            0 segments in another orientation
 array_dummies       0            0 of 28 ring places empty
-array_drain_cap     1 %          0.64 % (229.7 to 231.2 fF)
+array_drain_cap     1 %          0.46 % (229.7 to 230.8 fF)
 DRC, LVS                         0 errors, match (60 devices extracted)
 dac_match           0.08 %       0.0575 % (ff_hot, worst of 8 samples a corner)
 ==================  ===========  ==============================================
@@ -204,7 +204,7 @@ Drain load above the estimate
    The schematic carried 10 fF of estimated wire on each drain. The extracted
    drains carry 230 fF each, of which about 99 fF is coupling to each
    neighbouring drain track, since each pair runs side by side for four rows
-   of 220 um. The spread between the eight drains is 0.64 %. Its effect on
+   of 220 um. The spread between the eight drains is 0.46 %. Its effect on
    the switching of the cells has not been simulated on the whole modulator
    yet.
 
