@@ -38,7 +38,7 @@ Xdac vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 vdd 0 0 0
 + vg1p vg1n vbn vbl vbc vsh vbp vbpc vdd 0 dac
 
 * DAC AND BIAS ALONE
-* A copy into ideal virtual grounds gives their share, referred to the input through 11.4 kOhm.
+* A copy into ideal virtual grounds gives their share, referred to the input through 8.0 kOhm.
 Xiref2 iref2 vdd 0 iref_source
 Xbias2 iref2 vcm2 ib2_ota1 ib2_ota2 ib2_quant vbn2 vbl2 vbc2 vsh2 vbp2 vbpc2 fast vdd 0 bias
 XMload4 ib2_ota1 ib2_ota1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -47,7 +47,7 @@ XMload6 ib2_quant ib2_quant 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 
 Evg2 vref2 0 vcm2 0 1
 Vsensep vg2p vref2 0
 Vsensen vg2n vref2 0
-Hshare share 0 POLY(2) Vsensep Vsensen 0 -11.4k 11.4k
+Hshare share 0 POLY(2) Vsensep Vsensen 0 -8k 8k
 Xdac2 vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 vdd 0 0 0
 + 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd
 + 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd

@@ -18,15 +18,15 @@ XMPo2 o2_x vbpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8
 XMPo2c ib_ota2 vbpmc o2_x vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPo3 o3_x vbpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPo3c ib_quant vbpmc o3_x vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPon on_x vbpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15.52 l=4 ad=4.5008 as=4.5008 pd=31.62 ps=31.62  $ 38.8 uA, four units less their trim share
-XMPonc vbl vbpmc on_x vdd sky130_fd_pr__pfet_01v8_lvt w=15.52 l=1 ad=4.5008 as=4.5008 pd=31.62 ps=31.62
+XMPon on_x vbpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.18 l=4 ad=6.4322 as=6.4322 pd=44.94 ps=44.94 $ 55.4 uA, four units less their trim share
+XMPonc vbl vbpmc on_x vdd sky130_fd_pr__pfet_01v8_lvt w=22.18 l=1 ad=6.4322 as=6.4322 pd=44.94 ps=44.94
 XMPoc oc_x vbpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPocc vbc vbpmc oc_x vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPos os_x vbpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPosc vsh vbpmc os_x vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * DAC GATE LINE
-XMgate vbl vbl vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=20 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 m=16
+XMgate vbl vbl vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=20 ad=1.566 as=1.566 pd=11.38 ps=11.38 m=16
 XMNfast fastb fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPfast fastb fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * Pseudo-resistor of six long PMOS in weak inversion, biased by a wide replica at 0.15 uA.

@@ -26,22 +26,22 @@ XMP1gb gb swap2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XMP2gb gb dumpb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SOURCES
-XMSa sa vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMCa xa vbpc sa vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMSb sb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMCb xb vbpc sb vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMSc1 sc1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMCc1 xc1 vbpc sc1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMSc2 sc2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMCc2 xc2 vbpc sc2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMSc3 sc3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMCc3 xc3 vbpc sc3 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMSc4 sc4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMCc4 xc4 vbpc sc4 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMSh1 sh1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMCh1 xh1 vbpc sh1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMSh2 sh2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMCh2 xh2 vbpc sh2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSa sa vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.86 l=8 ad=6.6294 as=6.6294 pd=46.3 ps=46.3
+XMCa xa vbpc sa vdd sky130_fd_pr__pfet_01v8_lvt w=22.86 l=0.5 ad=6.6294 as=6.6294 pd=46.3 ps=46.3
+XMSb sb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.86 l=8 ad=6.6294 as=6.6294 pd=46.3 ps=46.3
+XMCb xb vbpc sb vdd sky130_fd_pr__pfet_01v8_lvt w=22.86 l=0.5 ad=6.6294 as=6.6294 pd=46.3 ps=46.3
+XMSc1 sc1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.86 l=8 ad=6.6294 as=6.6294 pd=46.3 ps=46.3
+XMCc1 xc1 vbpc sc1 vdd sky130_fd_pr__pfet_01v8_lvt w=22.86 l=0.5 ad=6.6294 as=6.6294 pd=46.3 ps=46.3
+XMSc2 sc2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.86 l=8 ad=6.6294 as=6.6294 pd=46.3 ps=46.3
+XMCc2 xc2 vbpc sc2 vdd sky130_fd_pr__pfet_01v8_lvt w=22.86 l=0.5 ad=6.6294 as=6.6294 pd=46.3 ps=46.3
+XMSc3 sc3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.86 l=8 ad=6.6294 as=6.6294 pd=46.3 ps=46.3
+XMCc3 xc3 vbpc sc3 vdd sky130_fd_pr__pfet_01v8_lvt w=22.86 l=0.5 ad=6.6294 as=6.6294 pd=46.3 ps=46.3
+XMSc4 sc4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.86 l=8 ad=6.6294 as=6.6294 pd=46.3 ps=46.3
+XMCc4 xc4 vbpc sc4 vdd sky130_fd_pr__pfet_01v8_lvt w=22.86 l=0.5 ad=6.6294 as=6.6294 pd=46.3 ps=46.3
+XMSh1 sh1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.43 l=8 ad=3.3147 as=3.3147 pd=23.44 ps=23.44
+XMCh1 xh1 vbpc sh1 vdd sky130_fd_pr__pfet_01v8_lvt w=11.43 l=0.5 ad=3.3147 as=3.3147 pd=23.44 ps=23.44
+XMSh2 sh2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.43 l=8 ad=3.3147 as=3.3147 pd=23.44 ps=23.44
+XMCh2 xh2 vbpc sh2 vdd sky130_fd_pr__pfet_01v8_lvt w=11.43 l=0.5 ad=3.3147 as=3.3147 pd=23.44 ps=23.44
 
 * STEERING
 XMWap vg1p ga xa vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
