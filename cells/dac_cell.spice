@@ -1,4 +1,4 @@
-.subckt dac_cell q f cal dump ck t0 t1 t2 t3 t4 t5 t6 src vbn vbl vbc vsh outp outn vdd vss
+.subckt dac_cell q f cal dump ck t0 t1 t2 t3 t4 t5 t6 src vbn vbl vbc vsh trd outp outn vdd vss
 * INPUT BUFFERS
 XMNq qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPq qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -53,55 +53,80 @@ XMPgd gd dmpb vsh vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 XMNgd gd dmpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CASCODE AND STEERING
-XMcas x vbc src vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcas x vbc src vss sky130_fd_pr__nfet_01v8_lvt w=5.7 l=1 ad=1.653 as=1.653 pd=11.98 ps=11.98
 XMswp outp gp x vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMswn outn gn x vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMswd vdd gd x vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* TRIM LADDER
-* Equal devices in an M-2M ladder split 0.6 uA in binary steps; the MSB legs are two in series for matching.
-* The ladder has its own unfiltered gate line, because its inner nodes would couple noise into the filtered one.
-XML6a lm6 vbl vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XML6b lg6 vbl lm6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMR6 ln5 vbl vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XML5a lm5 vbl ln5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XML5b lg5 vbl lm5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMR5 ln4 vbl ln5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XML4a lm4 vbl ln4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XML4b lg4 vbl lm4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMR4 ln3 vbl ln4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XML3a lm3 vbl ln3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XML3b lg3 vbl lm3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMR3 ln2 vbl ln3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XML2a lm2 vbl ln2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XML2b lg2 vbl lm2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMR2 ln1 vbl ln2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XML1a lm1 vbl ln1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XML1b lg1 vbl lm1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMR1 ln0 vbl ln1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XML0a lm0 vbl ln0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XML0b lg0 vbl lm0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMLta lmt vbl ln0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMLtb vdd vbl lmt vss sky130_fd_pr__nfet_01v8 w=0.84 l=18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* TRIM SOURCES
+* Bits 6 and 5 switch three equal units as a thermometer code, bit 4 has half a unit and bits 3 to 0
+* come from an M-2M ladder. Each unit is two copies of the bit 4 leg, so the units track it over corners.
+* Four devices in series give the units and the bit 4 leg the length that matching needs at 0.1 to 0.2 uA.
+XMUAa ua vbl ua_1 vss sky130_fd_pr__nfet_01v8 w=0.99 l=20 ad=0.2871 as=0.2871 pd=2.56 ps=2.56 m=2
+XMUAb ua_1 vbl ua_2 vss sky130_fd_pr__nfet_01v8 w=0.99 l=20 ad=0.2871 as=0.2871 pd=2.56 ps=2.56 m=2
+XMUAc ua_2 vbl ua_3 vss sky130_fd_pr__nfet_01v8 w=0.99 l=20 ad=0.2871 as=0.2871 pd=2.56 ps=2.56 m=2
+XMUAd ua_3 vbl vss vss sky130_fd_pr__nfet_01v8 w=0.99 l=20 ad=0.2871 as=0.2871 pd=2.56 ps=2.56 m=2
+XMUBa ub vbl ub_1 vss sky130_fd_pr__nfet_01v8 w=0.99 l=20 ad=0.2871 as=0.2871 pd=2.56 ps=2.56 m=2
+XMUBb ub_1 vbl ub_2 vss sky130_fd_pr__nfet_01v8 w=0.99 l=20 ad=0.2871 as=0.2871 pd=2.56 ps=2.56 m=2
+XMUBc ub_2 vbl ub_3 vss sky130_fd_pr__nfet_01v8 w=0.99 l=20 ad=0.2871 as=0.2871 pd=2.56 ps=2.56 m=2
+XMUBd ub_3 vbl vss vss sky130_fd_pr__nfet_01v8 w=0.99 l=20 ad=0.2871 as=0.2871 pd=2.56 ps=2.56 m=2
+XMUCa uc vbl uc_1 vss sky130_fd_pr__nfet_01v8 w=0.99 l=20 ad=0.2871 as=0.2871 pd=2.56 ps=2.56 m=2
+XMUCb uc_1 vbl uc_2 vss sky130_fd_pr__nfet_01v8 w=0.99 l=20 ad=0.2871 as=0.2871 pd=2.56 ps=2.56 m=2
+XMUCc uc_2 vbl uc_3 vss sky130_fd_pr__nfet_01v8 w=0.99 l=20 ad=0.2871 as=0.2871 pd=2.56 ps=2.56 m=2
+XMUCd uc_3 vbl vss vss sky130_fd_pr__nfet_01v8 w=0.99 l=20 ad=0.2871 as=0.2871 pd=2.56 ps=2.56 m=2
+XML4a lg4 vbl l4_1 vss sky130_fd_pr__nfet_01v8 w=0.99 l=20 ad=0.2871 as=0.2871 pd=2.56 ps=2.56
+XML4b l4_1 vbl l4_2 vss sky130_fd_pr__nfet_01v8 w=0.99 l=20 ad=0.2871 as=0.2871 pd=2.56 ps=2.56
+XML4c l4_2 vbl l4_3 vss sky130_fd_pr__nfet_01v8 w=0.99 l=20 ad=0.2871 as=0.2871 pd=2.56 ps=2.56
+XML4d l4_3 vbl vss vss sky130_fd_pr__nfet_01v8 w=0.99 l=20 ad=0.2871 as=0.2871 pd=2.56 ps=2.56
+
+* The series widths set the ladder total equal to the bit 4 leg and each split to one half at tt.
+XMRTa ln3 vbl rt_1 vss sky130_fd_pr__nfet_01v8 w=0.885 l=18 ad=0.2566 as=0.2566 pd=2.35 ps=2.35
+XMRTb rt_1 vbl rt_2 vss sky130_fd_pr__nfet_01v8 w=0.885 l=18 ad=0.2566 as=0.2566 pd=2.35 ps=2.35
+XMRTc rt_2 vbl vss vss sky130_fd_pr__nfet_01v8 w=0.885 l=18 ad=0.2566 as=0.2566 pd=2.35 ps=2.35
+XML3a lg3 vbl l3_1 vss sky130_fd_pr__nfet_01v8 w=0.99 l=18 ad=0.2871 as=0.2871 pd=2.56 ps=2.56
+XML3b l3_1 vbl ln3 vss sky130_fd_pr__nfet_01v8 w=0.99 l=18 ad=0.2871 as=0.2871 pd=2.56 ps=2.56
+XMR3 ln2 vbl ln3 vss sky130_fd_pr__nfet_01v8 w=1.02 l=18 ad=0.2958 as=0.2958 pd=2.62 ps=2.62
+XML2a lg2 vbl l2_1 vss sky130_fd_pr__nfet_01v8 w=0.99 l=18 ad=0.2871 as=0.2871 pd=2.56 ps=2.56
+XML2b l2_1 vbl ln2 vss sky130_fd_pr__nfet_01v8 w=0.99 l=18 ad=0.2871 as=0.2871 pd=2.56 ps=2.56
+XMR2 ln1 vbl ln2 vss sky130_fd_pr__nfet_01v8 w=0.995 l=18 ad=0.2885 as=0.2885 pd=2.57 ps=2.57
+XML1a lg1 vbl l1_1 vss sky130_fd_pr__nfet_01v8 w=0.99 l=18 ad=0.2871 as=0.2871 pd=2.56 ps=2.56
+XML1b l1_1 vbl ln1 vss sky130_fd_pr__nfet_01v8 w=0.99 l=18 ad=0.2871 as=0.2871 pd=2.56 ps=2.56
+XMR1 ln0 vbl ln1 vss sky130_fd_pr__nfet_01v8 w=0.955 l=18 ad=0.2769 as=0.2769 pd=2.49 ps=2.49
+XML0a lg0 vbl l0_1 vss sky130_fd_pr__nfet_01v8 w=0.99 l=18 ad=0.2871 as=0.2871 pd=2.56 ps=2.56
+XML0b l0_1 vbl ln0 vss sky130_fd_pr__nfet_01v8 w=0.99 l=18 ad=0.2871 as=0.2871 pd=2.56 ps=2.56
+XMLTa trd vbl lt_1 vss sky130_fd_pr__nfet_01v8 w=0.99 l=18 ad=0.2871 as=0.2871 pd=2.56 ps=2.56
+XMLTb lt_1 vbl ln0 vss sky130_fd_pr__nfet_01v8 w=0.99 l=18 ad=0.2871 as=0.2871 pd=2.56 ps=2.56
 
 * TRIM STEERING
-* The trim inputs are static, so each drives its own complementary switch pair directly.
-* The PMOS are 1 um long because their leakage at 125 C would flow into src and cancel the low bits.
-XMTn0 src t0 lg0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTp0 vdd t0 lg0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTn1 src t1 lg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTp1 vdd t1 lg1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTn2 src t2 lg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTp2 vdd t2 lg2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTn3 src t3 lg3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTp3 vdd t3 lg3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTn4 src t4 lg4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTp4 vdd t4 lg4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTn5 src t5 lg5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTp5 vdd t5 lg5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTn6 src t6 lg6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTp6 vdd t6 lg6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Every leg always conducts, into src or into trd, which a replica cascode holds near src,
+* so no leg drain swings when a bit changes. The PMOS wells sit on trd.
+XMT4n lg4 t4 src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT4p lg4 t4 trd trd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMT3n lg3 t3 src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT3p lg3 t3 trd trd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMT2n lg2 t2 src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT2p lg2 t2 trd trd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT1n lg1 t1 src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT1p lg1 t1 trd trd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMT0n lg0 t0 src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT0p lg0 t0 trd trd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Unit a is on with bit 6 or bit 5, unit b with bit 6 and unit c with both. XMTak and XMTck tie the middle
+* nodes of the series pairs when both sides are off, which would otherwise float at DC.
+XMTan6 ua t6 src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTan5 ua t5 src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTap6 ua t6 ua_p trd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMTap5 ua_p t5 trd trd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMTak ua_p t5 src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTbn ub t6 src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTbp ub t6 trd trd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMTcn6 uc t6 uc_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTcn5 uc_n t5 src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTcp6 uc t6 trd trd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMTcp5 uc t5 trd trd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMTck uc_n t5 trd trd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 Cw_x x vss 10f
+* wire est.
+Cw_src src vss 20f
 * wire est.
 .ends
