@@ -4,8 +4,8 @@ Vsupply supply 0 {vdd} $ own supply for the current
 Rdp drv inp 100
 Rdn drv inn 100
 Ib1 vdd ib1 10u
-Cdacp vg1p 0 140f $ eight DAC cells and the return
-Cdacn vg1n 0 140f
+Cdacp vg1p 0 200f $ eight DAC cells, the return and their wiring, all cells on this side
+Cdacn vg1n 0 200f
 XI1 inp inn vg1p vg1n v1p v1n vcm ib1 sw_in rst supply 0 integrator1
 L1p v1n vg1p 1e9 $ closes the loop at DC only
 L1n v1p vg1n 1e9
