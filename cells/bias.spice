@@ -41,7 +41,7 @@ XMfilt2 pr3 vg_pr pr2 vbl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0
 XMfilt3 pr4 vg_pr pr3 vbl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMfilt4 pr5 vg_pr pr4 vbl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMfilt5 vbn vg_pr pr5 vbl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMbypass vbn fastb vbl vbl sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbypass vbn fastb vbl vbl sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCgate vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 
 * CASCODE GATE AND SWITCH RAIL
