@@ -1,7 +1,7 @@
 // One comparison of a DAC cell against the reference cell through the loop filter.
 module cal_compare #(
   parameter int RESET_CLOCKS = 4,
-  parameter int INTERVAL     = 30
+  parameter int INTERVAL     = 20
 ) (
   input  logic clk,
   input  logic rst_n,

@@ -2,9 +2,9 @@
 module calibration #(
   parameter int CELLS        = 7,
   parameter int BITS         = 7,
-  parameter int SETTLE       = 32,
+  parameter int SETTLE       = 72,
   parameter int RESET_CLOCKS = 4,
-  parameter int INTERVAL     = 30,
+  parameter int INTERVAL     = 20,
   parameter int FIRST        = 0,
   parameter int LAST         = CELLS - 1
 ) (
