@@ -27,7 +27,7 @@ cosim: $(COSIM)/product/calibration_cosim.so $(COSIM)/check/calibration_check_co
 
 # vlnggen names the library after the first .v file; "--" keeps ngspice off Verilator's options
 $(COSIM)/product/calibration_cosim.so: rtl/cosim/calibration_cosim.v $(RTL)
-$(COSIM)/check/calibration_check_cosim.so: benches/rtl/calibration_check_cosim.v rtl/cosim/calibration_cosim.v $(RTL)
+$(COSIM)/check/calibration_check_cosim.so: benches/rtl/calibration_check_cosim.v $(RTL)
 $(COSIM)/product/calibration_cosim.so $(COSIM)/check/calibration_check_cosim.so:
 	rm -rf $(@D) && mkdir -p $(@D)
 	cd $(@D) && $(NGSPICE) -b vlnggen -- $(addprefix $(CURDIR)/,$^) > vlnggen.log 2>&1
@@ -40,6 +40,9 @@ rtl-smoke:
 	iverilog -g2012 -o build/rtl/smoke.vvp $(RTL) tests/rtl/calibration_smoke_tb.sv
 	vvp -n build/rtl/smoke.vvp | tee build/rtl/smoke.log
 	grep -q "smoke failures = 0" build/rtl/smoke.log
+	iverilog -g2012 -o build/rtl/check.vvp $(RTL) benches/rtl/calibration_check_cosim.v tests/rtl/calibration_check_tb.sv
+	vvp -n build/rtl/check.vvp | tee build/rtl/check.log
+	grep -q "check failures = 0" build/rtl/check.log
 
 unit:
 	$(PYTHON) -m pytest -q tests

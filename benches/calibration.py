@@ -11,17 +11,21 @@ from ctsd.sndr import MeasurementError  # noqa: E402
 
 import dac_trim  # noqa: E402
 
-CELL = 0            # the cell that the check library calibrates
-STEPS = 5           # codes compared again, from the result less two
+CELLS = (0, 6)      # the cells that the check library calibrates, in order
+IDLE_CELLS = (1, 2, 3, 4, 5)
 BITS = 7
-TOP_CODE = 2 ** BITS - 1
 TCLK = 50e-9
-COMPARISONS = BITS + STEPS
-INTERVAL = 30       # clocks of one comparison's integration
-# reset release, settling, the comparisons of 36 clocks each and the final reset
-TSTOP = 1e-6 + (32 + COMPARISONS * 36 + 20) * TCLK
+TRELEASE = 0.6e-6
+SETTLE = 72         # clocks of the controller's start-up, as in the RTL
+INTERVAL = 20       # clocks of one comparison's integration, as in the RTL
+BIT_CLOCKS = INTERVAL + 7
+# release, start-up, both cells with their final resets, and two clocks for done
+TSTOP = TRELEASE + (SETTLE + 2 * (BITS * BIT_CLOCKS + 6) + 2) * TCLK
+# Idle cells' source nodes differ from each other by their own mismatch. Those differences must
+# agree this well between the transient and the DC deck, or the two decks drew differently.
+DRAWS_LIMIT_MV = 0.5
 
-TRANSIENT = """Calibration of one DAC cell on the whole modulator
+TRANSIENT = """Calibration of two DAC cells on the whole modulator
 .param vstart=0
 .include {header}
 .include {netlist}
@@ -35,7 +39,7 @@ TRANSIENT = """Calibration of one DAC cell on the whole modulator
 .param tclk={tclk}
 .param tedge={{tclk/2}}
 .param tramp=0.5u
-.param trelease=1u
+.param trelease={trelease}
 .include {root}/benches/include/ip_stimulus.sp
 
 * INPUT DRIVER
@@ -68,6 +72,11 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
+SIGNALS = (["v(q3)", "v(xdut.int_rst)", "v(xdut.cal)", "v(xdut.xcore.v2p)", "v(xdut.xcore.v2n)", "v(done)"]
+           + [f"v(xdut.dump{cell})" for cell in CELLS]
+           + [f"v(xdut.t{cell}_{bit})" for cell in CELLS for bit in range(BITS)]
+           + [f"v(xdut.xcore.xdac.d{cell})" for cell in IDLE_CELLS])
+
 
 def run_ngspice(run, name, deck):
     with open(os.path.join(run, name + ".sp"), "w") as handle:
@@ -86,52 +95,104 @@ def run_ngspice(run, name, deck):
 
 # TRANSIENT
 def calibrate(run):
-    trims = ["v(xdut.t%d_%d)" % (CELL, bit) for bit in range(BITS)]
-    saved = " ".join(["v(q3)", "v(xdut.int_rst)", "v(xdut.cal)", "v(xdut.xcore.v2p)",
-                      "v(xdut.xcore.v2n)"] + trims)
+    saved = " ".join(SIGNALS)
     run_ngspice(run, "calibration", TRANSIENT.format(header=os.environ["SIGNOFF_HEADER"],
                                                       netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-                                                      tclk=TCLK, saved=saved, tstop=TSTOP))
-    data = np.loadtxt(os.path.join(run, "record.txt"))
-    if data.ndim != 2 or data.shape[1] != 2 * (5 + BITS):
+                                                      tclk=TCLK, trelease=TRELEASE, saved=saved, tstop=TSTOP))
+    data = np.loadtxt(os.path.join(run, "record.txt"), ndmin=2)
+    if data.shape[1] != 2 * len(SIGNALS) or data.shape[0] < 100:
         raise MeasurementError("record.txt does not hold the saved vectors")
-    return data[:, 0], data[:, 1::2]
+    return data[:, 0], {name: data[:, 2 * k + 1] for k, name in enumerate(SIGNALS)}
+
+
+def code_at(values, cell, index, high):
+    return sum(1 << bit for bit in range(BITS) if values[f"v(xdut.t{cell}_{bit})"][index] > high)
 
 
 def comparisons(time, values, vdd):
-    """Each interval's trim code, the comparator's answer and v2 at the read edge."""
-    q3, int_rst, cal, v2p, v2n = (values[:, k] for k in range(5))
+    """Each comparison's cell, trim code, the comparator's answer and v2 at the read edge, in order."""
     high = vdd / 2
+    int_rst, cal = values["v(xdut.int_rst)"], values["v(xdut.cal)"]
     rising = np.flatnonzero((int_rst[:-1] < high) & (int_rst[1:] >= high))
     falling = np.flatnonzero((int_rst[:-1] >= high) & (int_rst[1:] < high))
     found = []
     for end in rising:
         starts = falling[falling < end]
-        # a comparison integrates for the whole interval; mode changes give shorter pulses
-        if starts.size == 0 or cal[end] < high or time[end] - time[starts[-1]] < (INTERVAL - 2) * TCLK:
+        if starts.size == 0 or cal[end] < high:
             continue
+        if abs(time[end] - time[starts[-1]] - INTERVAL * TCLK) > 2 * TCLK:
+            raise MeasurementError("an interval of %.0f ns, expected %d clocks"
+                                   % (1e9 * (time[end] - time[starts[-1]]), INTERVAL))
         middle = (starts[-1] + end) // 2
-        code = sum(1 << bit for bit in range(BITS) if values[middle, 5 + bit] > high)
-        weaker = np.interp(time[end] + 0.6 * TCLK, time, q3) > high
-        v2 = np.interp(time[end], time, v2p - v2n)
-        found.append((code, bool(weaker), float(v2)))
+        steered = [cell for cell in CELLS if values[f"v(xdut.dump{cell})"][middle] < high]
+        if len(steered) != 1:
+            raise MeasurementError("cells %s steered during one comparison" % steered)
+        weaker = np.interp(time[end] + 0.6 * TCLK, time, values["v(q3)"]) > high
+        v2 = np.interp(time[end], time, values["v(xdut.xcore.v2p)"] - values["v(xdut.xcore.v2n)"])
+        found.append({"cell": steered[0], "code": code_at(values, steered[0], middle, high),
+                      "weaker": bool(weaker), "v2": float(v2), "time": float(time[end])})
     return found
 
 
-def code_error(result, steps):
-    """Distance from the SAR result to the last code that reads weaker when stepped; 3 with no transition."""
-    for (below, below_weaker, _), (code, weaker, _) in zip(steps, steps[1:]):
-        if below_weaker and not weaker and code == below + 1:
-            return abs(below - result)
-    return 3
+def sar_results(found, time, values, vdd):
+    """Each cell's final code, checked against its own comparisons, and v2 at its last read edge."""
+    high = vdd / 2
+    if values["v(done)"][-1] < high:
+        raise MeasurementError("done never rose")
+    results = {}
+    for cell in CELLS:
+        own = [each for each in found if each["cell"] == cell]
+        if len(own) != BITS:
+            raise MeasurementError("cell %d has %d comparisons, expected %d" % (cell, len(own), BITS))
+        final = code_at(values, cell, len(time) - 1, high)
+        last = own[-1]
+        if final != (last["code"] if last["weaker"] else last["code"] & ~1):
+            raise MeasurementError("cell %d holds code %d after comparing code %d" % (cell, final, last["code"]))
+        results[cell] = {"code": final, "v2": last["v2"], "time": last["time"]}
+    return results
 
 
-# DC REFERENCE
-def dc_best_code(run):
-    """The dac_trim search on the DAC alone. The DAC and its bias come first in the core, so the
-    same seed gives them the same mismatch draws as in the transient."""
-    measured, low = dac_trim.search(run)
-    return dac_trim.figures(measured, low)["best_code_%d" % CELL]
+def draws_mv(dc, transient):
+    """Worst disagreement between the decks of an idle cell's source node against the first idle cell's."""
+    first = IDLE_CELLS[0]
+    return 1e3 * max(abs((dc[cell] - dc[first]) - (transient[cell] - transient[first])) for cell in IDLE_CELLS[1:])
+
+
+def idle_nodes(time, values, at):
+    return {cell: float(np.interp(at, time, values[f"v(xdut.xcore.xdac.d{cell})"])) for cell in IDLE_CELLS}
+
+
+# DC POINTS
+def dc_points(run, vdd, sar):
+    """The dac_trim search on the DAC alone for both cells, with DC points at their SAR codes.
+    The DAC and its bias come first in the core as in this deck, so the same seed gives them the
+    same mismatch draws as in the transient."""
+    probes = [f"xdac.d{cell}" for cell in IDLE_CELLS]
+    text = dac_trim.run(run, "dc", dac_trim.deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT,
+                                                  vdd, pairs=[CELLS], extra={cell: [sar[cell]] for cell in CELLS},
+                                                  probes=probes))
+    reference, points, results = dac_trim.parse(text, CELLS)
+    nodes = {}
+    for node, value in re.findall(r"(?m)^probe (\S+)\s*\nvalue = (\S+)\s*$", text):
+        nodes[int(node.rsplit("d", 1)[1])] = float(value)
+    if sorted(nodes) != sorted(IDLE_CELLS):
+        raise MeasurementError("the DC deck did not print the idle cells' nodes")
+    return reference, points, results, nodes
+
+
+def code_error(points, sar):
+    """Distance of the second cell from the first at their SAR codes, in measured mean steps."""
+    first, second = CELLS
+    steps = []
+    for cell in CELLS:
+        for code in (0, dac_trim.TOP_CODE, sar[cell]):
+            if (cell, code) not in points:
+                raise MeasurementError("cell %d has no DC point at code %d" % (cell, code))
+        steps.append((points[(cell, dac_trim.TOP_CODE)] - points[(cell, 0)]) / dac_trim.TOP_CODE)
+    step = sum(steps) / len(steps)
+    if step <= 0:
+        raise MeasurementError("the mean step is not positive")
+    return abs(points[(second, sar[second])] - points[(first, sar[first])]) / step, step
 
 
 def main():
@@ -139,27 +200,34 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     time, values = calibrate(run)
     found = comparisons(time, values, vdd)
-    if len(found) != COMPARISONS:
-        raise MeasurementError("found %d comparisons, expected %d" % (len(found), COMPARISONS))
-    sar, steps = found[:BITS], found[BITS:]
-    result = sar[-1][0] if sar[-1][1] else sar[-1][0] & ~1
-    expected_steps = [min(max(result - 2 + k, 0), TOP_CODE) for k in range(STEPS)]
-    if [code for code, _, _ in steps] != expected_steps:
-        raise MeasurementError("stepped codes %s, expected %s" % ([c for c, _, _ in steps], expected_steps))
+    sar = sar_results(found, time, values, vdd)
     with open(os.path.join(run, "comparisons.txt"), "w") as handle:
-        for code, weaker, v2 in found:
-            handle.write("%d %d %.6f\n" % (code, weaker, v2))
-    best = dc_best_code(run)
-    print("code_error_lsb = %d" % code_error(result, steps))
-    print("final_code = %d" % result)
-    print("v2_read_mv = %.3f" % (1000 * sar[-1][2]))
-    print("dc_best_code = %d" % best)
-    print("sar_minus_dc_lsb = %d" % (result - best))
+        for each in found:
+            handle.write("%d %d %d %.6f\n" % (each["cell"], each["code"], each["weaker"], each["v2"]))
+
+    codes = {cell: sar[cell]["code"] for cell in CELLS}
+    reference, points, results, nodes = dc_points(run, os.environ.get("SIGNOFF_VDD"), codes)
+    draws = draws_mv(nodes, idle_nodes(time, values, sar[CELLS[-1]]["time"]))
+    if draws > DRAWS_LIMIT_MV:
+        raise MeasurementError("idle cells differ by %.3f mV more in one deck than in the other, "
+                               "so their mismatch draws differ" % draws)
+    error, step = code_error(points, codes)
+    best = {cell: dac_trim.cell_figures(points, reference, cell, results[cell])["best"] for cell in CELLS}
+
+    print("code_error_lsb = %.4f" % error)
+    print("step_na = %.4f" % (step * 1e9))
+    print("draws_mv = %.4f" % draws)
+    for cell in CELLS:
+        print("sar_code_%d = %d" % (cell, codes[cell]))
+        print("dc_best_code_%d = %d" % (cell, best[cell]))
+        print("sar_minus_dc_%d = %d" % (cell, codes[cell] - best[cell]))
+        print("v2_read_mv_%d = %.3f" % (cell, 1e3 * sar[cell]["v2"]))
+        print("current_%d_ua = %.6f" % (cell, 1e6 * points[(cell, codes[cell])]))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (MeasurementError, OSError, ValueError, KeyError) as error:
+    except (MeasurementError, dac_trim.TrimError, OSError, ValueError, KeyError) as error:
         print("calibration bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

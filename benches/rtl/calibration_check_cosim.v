@@ -1,7 +1,7 @@
-// Calibration of one cell, then the same comparison stepped over the codes around its result.
+// Calibration of two cells alone, one after the other, after the product's own start-up.
 module calibration_check_cosim #(
-  parameter CELL   = 0,
-  parameter STEPS  = 5
+  parameter FIRST_CELL  = 0,
+  parameter SECOND_CELL = 6
 ) (
   input  wire [3:0]  in,         // clk rst_n cal_en q_mid
   output wire [14:0] control,    // dump[7:0] done bias_fast ret_dump ret_swap cal int_rst sw_in
@@ -9,94 +9,84 @@ module calibration_check_cosim #(
   output wire [20:0] trim_high   // cells 4 to 6
 );
 
-  wire        clk = in[3];
-  wire        rst_n = in[2];
-  wire [14:0] product_control;
-  wire [27:0] product_trim_low;
-  wire [20:0] product_trim_high;
+  wire clk    = in[3];
+  wire rst_n  = in[2];
+  wire cal_en = in[1];
+  wire q_mid  = in[0];
 
-  calibration_cosim #(
-    .FIRST(CELL),
-    .LAST (CELL)
-  ) product (
-    .in       (in),
-    .control  (product_control),
-    .trim_low (product_trim_low),
-    .trim_high(product_trim_high)
+  // FIRST CELL
+  wire        first_sw_in, first_int_rst, first_cal, first_ret_swap, first_ret_dump, first_bias_fast;
+  wire        first_done;
+  wire [7:0]  first_dump;
+  wire [48:0] first_trim;
+
+  calibration #(
+    .FIRST(FIRST_CELL),
+    .LAST (FIRST_CELL)
+  ) first (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .cal_en   (cal_en),
+    .q_mid    (q_mid),
+    .sw_in    (first_sw_in),
+    .int_rst  (first_int_rst),
+    .cal      (first_cal),
+    .ret_swap (first_ret_swap),
+    .ret_dump (first_ret_dump),
+    .bias_fast(first_bias_fast),
+    .done     (first_done),
+    .dump     (first_dump),
+    .trim     (first_trim)
   );
 
-  wire [63:0] converting = {product_trim_high, product_trim_low, product_control};
-  wire        done = product_control[6];
-  wire [48:0] trim = converting[63:15];
-
-  // STEPPING
-  // Once the controller is done, its result is compared again at the result
-  // minus two up to the result plus two, one code a comparison.
-  reg        stepping, finished, start;
-  reg  [2:0] step;
-  reg  [7:0] step_code;
-  wire [6:0] result = trim[CELL*7 +: 7];
-  wire       check_int_rst, check_steer, check_swap, check_ready, check_weaker;
-
-  cal_compare stepper (
-    .clk    (clk),
-    .rst_n  (rst_n),
-    .start  (start),
-    .q_mid  (in[0]),
-    .int_rst(check_int_rst),
-    .steer  (check_steer),
-    .swap   (check_swap),
-    .ready  (check_ready),
-    .weaker (check_weaker)
-  );
+  // SECOND CELL
+  // Released on the clock after the first is done. One settling clock stands in for the
+  // product's step to the next cell, and its filter bypass is masked.
+  reg second_rst_n;
 
   always @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      stepping <= 1'b0;
-      finished <= 1'b0;
-      start    <= 1'b0;
-      step     <= 3'd0;
-    end else begin
-      start <= 1'b0;
-      if (done && !stepping && !finished) begin
-        stepping <= 1'b1;
-        step     <= 3'd0;
-        start    <= 1'b1;
-      end else if (stepping && check_ready) begin
-        if (step == 3'(STEPS - 1)) begin
-          stepping <= 1'b0;
-          finished <= 1'b1;
-        end else begin
-          step  <= step + 1'b1;
-          start <= 1'b1;
-        end
-      end
-    end
+    if (!rst_n) second_rst_n <= 1'b0;
+    else        second_rst_n <= first_done;
   end
 
-  // codes below 0 or above 127 are clamped
+  wire        second_sw_in, second_int_rst, second_cal, second_ret_swap, second_ret_dump;
+  wire        second_bias_fast, second_done;
+  wire [7:0]  second_dump;
+  wire [48:0] second_trim;
+
+  calibration #(
+    .FIRST (SECOND_CELL),
+    .LAST  (SECOND_CELL),
+    .SETTLE(1)
+  ) second (
+    .clk      (clk),
+    .rst_n    (second_rst_n),
+    .cal_en   (cal_en),
+    .q_mid    (q_mid),
+    .sw_in    (second_sw_in),
+    .int_rst  (second_int_rst),
+    .cal      (second_cal),
+    .ret_swap (second_ret_swap),
+    .ret_dump (second_ret_dump),
+    .bias_fast(second_bias_fast),
+    .done     (second_done),
+    .dump     (second_dump),
+    .trim     (second_trim)
+  );
+
+  // OUTPUT SELECT
+  reg [48:0] trim;
+
   always @* begin
-    step_code = {1'b0, result} + {5'd0, step} - 8'd2;
-    if ({1'b0, result} + {5'd0, step} < 8'd2) step_code = 8'd0;
-    else if (step_code > 8'd127) step_code = 8'd127;
+    trim = first_trim;
+    trim[SECOND_CELL*7 +: 7] = second_trim[SECOND_CELL*7 +: 7];
   end
 
-  reg  [7:0]  check_dump;
-  reg  [48:0] check_trim;
-
-  always @* begin
-    check_dump = 8'hff;
-    if (check_steer) begin
-      check_dump[CELL] = 1'b0;
-      check_dump[7]    = 1'b0;
-    end
-    check_trim = trim;
-    check_trim[CELL*7 +: 7] = step_code[6:0];
-  end
-
-  wire [63:0] checking   = {check_trim, check_dump, 1'b0, 1'b0, !check_steer, check_swap, 1'b1,
-                            check_int_rst, 1'b0};
-  wire [63:0] all        = stepping ? checking : converting;
+  wire [14:0] first_control  = {first_dump, first_done, first_bias_fast, first_ret_dump, first_ret_swap,
+                                first_cal, first_int_rst, first_sw_in};
+  wire [14:0] second_control = {second_dump, second_done, 1'b0, second_ret_dump, second_ret_swap,
+                                second_cal, second_int_rst, second_sw_in};
+  wire [63:0] all = {trim, first_done ? second_control : first_control};
 
   // d_cosim reads no more than 31 bits of one vector, so the outputs leave in three
   assign control   = all[14:0];
