@@ -120,6 +120,84 @@ Noise integrated twice
    The first noise bench read over 5,000 uV because it took the square root of
    ngspice's integrated totals, which are already rms.
 
+Noise over the limit at ss_cold
+   The first cut read 35.8 uV at ss_cold and 125 C (noise bench), and the seven
+   DAC cells and the return made most of it. Every share falls together with
+   the impedance level of the first integrator, so we scaled it by 1/1.425:
+
+   - Rin is 8.0 kOhm a side with the switch (7.92 kOhm of poly), C1 is seven
+     28.18 um squares (11.2 pF) and Rz1 is 4.42 kOhm, so a and b stay.
+   - The unit is 14.3 uA. The array devices are 5.4 by 20 um, four a cell, at
+     the same overdrive, the gate-line diode grew alike, and the bias mirror
+     gives it 55.4 uA from the same 10 uA at the iref pin.
+   - The return sources are 22.86 um wide at the same length.
+
+   The noise bench now reads 31.3, 29.0 and 27.1 uV at ss_cold, tt and ff_hot
+   (worst of -40 and 125 C). The DAC loads each virtual ground with 200 fF in
+   an AC measurement of the DAC alone with all cells on that side, which the
+   ota1 bench now carries. Its worst figures are 52.4 dB, 115.6 MHz, 64.5 deg
+   and 59.6 deg of common-mode margin, all at ff_hot and 125 C.
+
+Trim ladder steps of 3 LSB
+   An M-2M ladder of equal long devices does not split in exact halves in the
+   kit's models. Each stage gave a ratio of 2.04, which is 2.3 LSB of DNL at the
+   63 to 64 change without any mismatch (tt). Its MSB leg of 64 LSB would also
+   need about 0.2 % matching, far more than a 15 um2 device gives. Matching of
+   a small current source improves only with its length, so we made the trim
+   as follows:
+
+   - Bits 6 and 5 switch three equal units of 32 LSB as a thermometer code
+     through series and parallel switch pairs, so no decoder is needed.
+   - Each unit is two copies (m=2) of the bit 4 leg, four 0.99 by 20 um
+     devices in series, so units and leg track over corners by construction.
+   - Bits 3 to 0 come from an M-2M ladder below a three-device series element.
+     Its series widths were tuned at tt, so that each split is one half and
+     the ladder total equals the bit 4 leg. The split then stays within 1.5 %
+     at ss_cold and ff_hot.
+
+   The worst DNL over eight samples is 0.35, 0.48 and 0.32 LSB at tt, ss_cold
+   and ff_hot (dac_trim bench). It sits at the unit changes (codes 31, 63
+   and 95), where one unit's mismatch meets the rest. A cell holds 102 devices,
+   of which 54 are trim sources and switches (36 before).
+
+Trim range under 3 % at ss_cold
+   The trim devices run at a lower overdrive than the array, so the range moved
+   with the corner: 5.58 % of the unit at ss_cold and 6.45 % at ff_hot when it
+   was 6.05 % at tt. The trim devices are 8 % wider, which gives 6.08, 6.55 and
+   6.93 % (LSB of 0.048 to 0.055 %).
+
+Dumped legs starved at ss and -40 C
+   The first dump switches were PMOS of 0.84 by 0.35 um with their wells on the
+   dump rail. At ss and -40 C their gate sees only the rail's 0.48 V, and a
+   1 um wide one passes 25 nA at 30 mV. A dumped unit's drain fell to 0.03 V,
+   the lower ladder's split changed with the dumped legs, measured codes lay up to
+   0.23 LSB from the fitted legs, and the DNL read 1.05 LSB (dac_trim, ss_cold,
+   sample 7). The dump switches are now 0.84 to 12 um wide by leg current. The
+   rail comes from a replica switch and cascode that carry one unit of their
+   own at two thirds of the cell's density. It sits 11, 14 and 42 mV above src
+   at ss_cold, tt and ff_hot, and the fit residual fell under 0.002 LSB. A
+   transient of the DAC alone at ss_cold (seed 7) that switched a cell from
+   code 63 to 64 and back put the current within 0.24 nA (0.04 LSB) of its
+   final value 200 ns after the step, and within 0.05 nA after 800 ns.
+
+Floating middle nodes in the unit switches
+   A series switch pair leaves its middle node floating when both switches are
+   off, and the DC operating point of the trim deck then fell back to true gmin
+   stepping at ss_cold. One small device on each pair ties the node (XMTak,
+   XMTck) in exactly the states where the pair is off.
+
+Operating points slow at ss and -40 C
+   Every operating point of the trim deck needs gmin stepping at ss_cold, about
+   300 iterations against 40 at tt, and a continued DC sweep needs it as well.
+   The same deck converges directly at ss and 27 C or at tt and -40 C, and a
+   reltol of 1e-5 or tighter made it fail outright. The cause is not found. A
+   dac_trim run takes about 50 s of CPU at ss_cold against 17 s at tt.
+
+Six digits from echo
+   ``echo $&vector`` prints six significant digits, 0.1 nA on a 14 uA cell or
+   0.015 LSB, and ngspice's notes on stderr interleave with its output in a log.
+   The trim deck prints its points with ``print`` into a file of its own.
+
 Calibration logic in ngspice
 ----------------------------
 
@@ -134,6 +212,72 @@ Two d_cosim instances crash ngspice
    of one library, while one instance ran cleanly. The wrapper now has three
    output vectors in one instance, and the Makefile checks the port order that
    vlnggen produces.
+
+Calibration figure measured against itself
+   The first calibration bench compared the SAR result with the same loop
+   comparison stepped one code at a time, so it printed 0 in every run while
+   the SAR codes lay -1 to +5 codes from the DC best codes. The check build
+   now calibrates cells 0 and 6 after one start-up. It holds two copies of the
+   product controller, the second released when the first is done, so the
+   product RTL keeps its own sequence. The bench then takes DC points of both
+   cells at their SAR codes in its DC deck and prints
+
+   ``code_error_lsb = |I6(SAR6) - I0(SAR0)| / mean step``
+
+   with the mean step from codes 0 and 127 of both cells. The common offset of
+   the path, the rounding of the SAR and the DNL of the trim cancel in it.
+
+   The calibration bench gave these figures. SAR less DC and v2 at the last
+   read edge are given for cell 0, then cell 6.
+
+   =======  ======  ==========  ===========  ===============
+   Corner   Sample  Code error  SAR less DC  v2 at last read
+   =======  ======  ==========  ===========  ===============
+   tt       1       0.56 LSB    +2, +1       -2.2, 3.9 mV
+   tt       2       0.84 LSB    -13, -14     -3.2, 6.7 mV
+   ss_cold  1       0.28 LSB    +1, +1       -5.1, -0.4 mV
+   ss_cold  2       0.38 LSB    -18, -17     -3.0, 0.05 mV
+   ff_hot   1       0.63 LSB    +1, +2       -1.1, 6.9 mV
+   ff_hot   2       0.23 LSB    -11, -11     -5.7, 5.4 mV
+   =======  ======  ==========  ===========  ===============
+
+   The SAR less DC difference is the common offset of the trim path, and it
+   moves with the sample, not with the cell.
+
+DC deck with the transient's draws
+   The DC deck must see the same mismatch as the transient. The DAC and its
+   bias come first in the core, and the DC deck instantiates the iref source,
+   the bias and the DAC in the same order after the same header, so a seed
+   gives both the same draws. Every run checks it: the source nodes of the five
+   idle cells differ from each other by their own mismatch, by several mV, and
+   those differences must agree within 0.5 mV between the decks. They agreed
+   within 0.03 to 0.14 mV in the runs above.
+
+Filtered gate line 100 mV low after start-up
+   With the start-up cut to 16 clocks, the filter bypass opened while the
+   filtered gate line was still 100 mV under vbl (whole modulator, tt). The
+   cells then sank about 40 % less, the trim weighed more against them, and
+   the SAR codes lay up to 15 codes from the DC best codes. A transient of the
+   DAC and bias from power-up put the filtered line within 1 mV of its final
+   value 4.0 to 4.6 us after the supply started, and within 0.1 mV only after
+   8 us, because the trim legs' inner nodes settle at their own small currents.
+   The bypass is now 8 um wide, which brings the 1 mV point to 3.2 to 4.0 us,
+   and the controller keeps it on for 72 clocks after rst_n rises. The
+   calibration bench releases rst_n 0.1 us after the supply ramp, so the line
+   is 0.66 to 0.85 mV low when the bypass opens (0.3 to 0.4 % of the unit),
+   and it then creeps up with the filter's time constant. Calibration does not
+   see this, since the cells and the reference share the line, but the full
+   scale does. A gate line of their own for the trim legs would remove the
+   slow tail; the filtered line alone settles to 0.1 mV in 4 us.
+
+Interval of 20 clocks
+   At 20 clocks, v2 moves about 5.7 mV for one trim LSB at the read edge
+   (tt), against a comparator hysteresis under 0.16 mV. The interval is
+   20 clocks, the lower end that the architecture allows, and a calibration run
+   of two cells is about 505 clocks. Its transient took 19 to 21 CPU-minutes
+   at each corner with the present simulator settings (bypass on), so a run
+   stays under 15 minutes only once a clock costs 1.7 s or less. The DC deck
+   adds 8 to 40 s.
 
 Whole modulator
 ---------------
