@@ -268,7 +268,8 @@ Filtered gate line 100 mV low after start-up
    and it then creeps up with the filter's time constant. Calibration does not
    see this, since the cells and the reference share the line, but the full
    scale does. A gate line of their own for the trim legs would remove the
-   slow tail; the filtered line alone settles to 0.1 mV in 4 us.
+   slow tail. Without the cells on vbl, the filtered line settled to 0.1 mV
+   in 4 us (tt, 2 um bypass).
 
 Interval of 20 clocks
    At 20 clocks, v2 moves about 5.7 mV for one trim LSB at the read edge
