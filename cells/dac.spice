@@ -15,9 +15,9 @@ Xcell6 q6 vdd cal dump6 ck t6_0 t6_1 t6_2 t6_3 t6_4 t6_5 t6_6 d6 vbn vbl vbc vsh
 Xcell7 vss vss cal dump7 ck vss vss vss vss vss vss vdd d7 vbn vbl vbc vsh trd vg1p vg1n vdd vss dac_cell
 
 * TRIM DUMP RAIL
-* A replica of the cell cascode holds trd near each cell's src. It runs one unit of its own, so the dumped
-* trim current moves trd little, at two thirds of the cell's density, so trd sits some 20 mV above src and
-* the dump switches conduct at ss and -40 C.
+* A replica switch and cascode hold trd 10 to 40 mV above each cell's src, so the dump switches conduct at
+* ss and -40 C. It carries one unit of its own at two thirds of the cell's density, which the dumped trim
+* current moves little.
 XMtrw vdd vsh trd_x vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMtrd trd_x vbc trd vss sky130_fd_pr__nfet_01v8_lvt w=8.55 l=1 ad=2.4795 as=2.4795 pd=17.68 ps=17.68
 XMtrs trd vbl vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=20 ad=1.566 as=1.566 pd=11.38 ps=11.38 m=4

@@ -59,9 +59,9 @@ XMswn outn gn x vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 XMswd vdd gd x vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * TRIM SOURCES
-* Bits 6 and 5 switch three equal units as a thermometer code, bit 4 has half a unit and bits 3 to 0
-* come from an M-2M ladder. Each unit is two copies of the bit 4 leg, so the units track it over corners.
-* Four devices in series give the units and the bit 4 leg the length that matching needs at 0.1 to 0.2 uA.
+* Bits 6 and 5 switch three equal units as a thermometer code, bits 3 to 0 come from an M-2M ladder.
+* Each unit is two copies of the bit 4 leg, and four devices in series give both the length that
+* matching needs at 0.1 to 0.2 uA.
 XMUAa ua vbl ua_1 vss sky130_fd_pr__nfet_01v8 w=0.99 l=20 ad=0.2871 as=0.2871 pd=2.56 ps=2.56 m=2
 XMUAb ua_1 vbl ua_2 vss sky130_fd_pr__nfet_01v8 w=0.99 l=20 ad=0.2871 as=0.2871 pd=2.56 ps=2.56 m=2
 XMUAc ua_2 vbl ua_3 vss sky130_fd_pr__nfet_01v8 w=0.99 l=20 ad=0.2871 as=0.2871 pd=2.56 ps=2.56 m=2
@@ -98,8 +98,9 @@ XMLTa trd vbl lt_1 vss sky130_fd_pr__nfet_01v8 w=0.99 l=18 ad=0.2871 as=0.2871 p
 XMLTb lt_1 vbl ln0 vss sky130_fd_pr__nfet_01v8 w=0.99 l=18 ad=0.2871 as=0.2871 pd=2.56 ps=2.56
 
 * TRIM STEERING
-* Every leg always conducts, into src or into trd, which a replica cascode holds near src,
-* so no leg drain swings when a bit changes. The PMOS wells sit on trd.
+* Every leg always conducts, into src or into trd, which sits near src, so no leg drain swings when a
+* bit changes. The dump PMOS have their wells on trd and grow with the leg current, because their gate
+* sees only trd, about 0.5 V at -40 C.
 XMT4n lg4 t4 src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMT4p lg4 t4 trd trd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMT3n lg3 t3 src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
