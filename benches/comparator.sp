@@ -1,13 +1,14 @@
 quantizer comparator offset and delay
 .include cells/quantizer.spice
 
-.param vt=0 vf=0.1 vcm={vdd/2}
+.csparam vcm={vdd/2}
 
 * SUPPLY AND CLOCK
+* The first edge decides the forcing level and the second the trial level.
 Vdd vdd 0 {vdd}
-Vclk clk_src 0 pulse(0 {vdd} 5n 0.2n 0.2n 24.8n 50n)
+Vclk clk_src 0 pulse(0 {vdd} 1n 0.2n 0.2n 24.8n 50n)
 Rclk clk_src clk 50
-Xclock clk ck ckb vdd 0 clockgen
+Xclock clk ck vdd 0 clockgen
 
 * BIAS CURRENT
 * The reference is a fixed voltage over a res_high_po resistor, copied into ibias, so the
@@ -18,9 +19,9 @@ Vref_sense ref_sense 0 0
 Fbias vdd ibias Vref_sense 1
 
 * V2 SOURCE
-* The first clock edge decides vt+vf and the second vt alone, so every trial starts from a known state.
-Vp src_p 0 pwl(0 {vcm+(vt+vf)/2} 10n {vcm+(vt+vf)/2} 11n {vcm+vt/2})
-Vn src_n 0 pwl(0 {vcm-(vt+vf)/2} 10n {vcm-(vt+vf)/2} 11n {vcm-vt/2})
+* Forcing level until 6 ns, then the trial level; the control block rewrites both.
+Vp src_p 0 pwl(0 {vdd/2} 6n {vdd/2} 7n {vdd/2})
+Vn src_n 0 pwl(0 {vdd/2} 6n {vdd/2} 7n {vdd/2})
 Rp src_p v2p 100
 Rn src_n v2n 100
 Cp v2p 0 2p
@@ -36,101 +37,172 @@ Cq4 q4 0 10f
 Cq5 q5 0 10f
 Cq6 q6 0 10f
 
+.option klu
+
+* The set-reset latches are bistable in the operating point, which otherwise needs gmin stepping.
+.nodeset v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0
+
 .control
-save v(ck) v(q3) v(q6) v(vdd)
+save v(ck) v(q3) v(q6) v(vdd) v(xquant.xcomp3.prp) v(xquant.xcomp3.prn) v(xquant.xcomp6.prp) v(xquant.xcomp6.prn)
 let delay_worst = 0
-let window = 0.04
+let grid = 0.08 / 512
 let center = vector(4)
 let index = 0
+let wave = vector(6)
+let wave[2] = 6n
+let wave[4] = 7n
+let nulls = vector(2)
+
+* Vectors made before the first analysis stay visible in every later plot.
+foreach name threshold null_step estimate grid_origin first_start first_low forced forced_bit low high span shifts searching low_start high_start trial vsup vlow vhigh qforce qtrial bit_force bit target vmid delay
+  let $name = 0
+end
 
 * BISECTIONS
 * Each threshold is searched twice, once after a decision below it and once after a decision above,
 * because the history of v2 moves the string sinks' gate line. The offset is the middle of the two.
+* The first search spans 128 steps of the grid around the null of the preamplifier, taken from two
+* operating points, and the second 32 steps around the first result. A bound that never moves
+* shifts the window outwards and the search runs again.
 foreach comp 3 6
   if $comp = 3
     let threshold = 0
   else
-    let threshold = 0.48
+    let threshold = 0.408
   end
+
+  * preamplifier null
+  let null_step = 0.01
+  let wave[1] = vcm + threshold / 2
+  let wave[3] = wave[1]
+  let wave[5] = wave[1]
+  alter @vp[pwl] = wave
+  let wave[1] = vcm - threshold / 2
+  let wave[3] = wave[1]
+  let wave[5] = wave[1]
+  alter @vn[pwl] = wave
+  op
+  let nulls[0] = v(xquant.xcomp{$comp}.prp) - v(xquant.xcomp{$comp}.prn)
+  let wave[1] = vcm + (threshold + null_step) / 2
+  let wave[3] = wave[1]
+  let wave[5] = wave[1]
+  alter @vp[pwl] = wave
+  let wave[1] = vcm - (threshold + null_step) / 2
+  let wave[3] = wave[1]
+  let wave[5] = wave[1]
+  alter @vn[pwl] = wave
+  op
+  let nulls[1] = v(xquant.xcomp{$comp}.prp) - v(xquant.xcomp{$comp}.prn)
+  let estimate = threshold - null_step * nulls[0] / (nulls[1] - nulls[0])
+  let grid_origin = threshold - 256 * grid
+  let first_start = grid_origin + grid * (floor((estimate - grid_origin) / grid) - 64)
+
   foreach side -1 1
     let forced = 0.1 * $side
     let forced_bit = ($side + 1) / 2
-    let low = threshold - window
-    let high = threshold + window
-    let step = 0
-    while step < 9
-      let trial = (low + high) / 2
-      let applied_force = threshold + forced - trial
-      alterparam vt = $&trial
-      alterparam vf = $&applied_force
-      reset
-      tran 0.5n 76n
-      let vsup = v(vdd)[0]
-      let vlow = 0.1 * vsup
-      let vhigh = 0.9 * vsup
+    if $side < 0
+      let low = first_start
+      let span = 128 * grid
+    else
+      let low = first_low - 16 * grid
+      let span = 32 * grid
+    end
+    let high = low + span
+    let shifts = 0
+    let searching = 1
+    while searching > 0
+      let low_start = low
+      let high_start = high
+      while high - low > 1.5 * grid
+        let trial = (low + high) / 2
 
-      * decisions
-      let qforce = -1
-      let qtrial = -1
-      meas tran qforce find v(q$comp) at=50n > /dev/null
-      meas tran qtrial find v(q$comp) at=75.5n > /dev/null
-      let bit_force = -1
-      let bit = -1
-      if qforce < vlow
-        let bit_force = 0
-      end
-      if qforce > vhigh
-        let bit_force = 1
-      end
-      if qtrial < vlow
-        let bit = 0
-      end
-      if qtrial > vhigh
-        let bit = 1
-      end
-      if bit_force <> forced_bit
-        echo "error: comparator $comp missed the forced decision"
-        quit 1
-      end
-      if bit < 0
-        echo "error: comparator $comp unresolved at the read time"
-        quit 1
-      end
-      if bit = 1
-        let high = trial
-      else
-        let low = trial
-      end
+        * forcing level, then the trial level
+        let wave[1] = vcm + (threshold + forced) / 2
+        let wave[3] = wave[1]
+        let wave[5] = vcm + trial / 2
+        alter @vp[pwl] = wave
+        let wave[1] = vcm - (threshold + forced) / 2
+        let wave[3] = wave[1]
+        let wave[5] = vcm - trial / 2
+        alter @vn[pwl] = wave
+        tran 0.2n 56n 0 5n
+        let vsup = v(vdd)[0]
+        let vlow = 0.1 * vsup
+        let vhigh = 0.9 * vsup
 
-      * delay of a changed decision
-      if bit <> forced_bit
-        if bit = 1
-          let target = vhigh
-        else
-          let target = vlow
+        * decisions
+        let qforce = -1
+        let qtrial = -1
+        meas tran qforce find v(q$comp) at=25n > /dev/null
+        meas tran qtrial find v(q$comp) at=56n > /dev/null
+        let bit_force = -1
+        let bit = -1
+        if qforce < vlow
+          let bit_force = 0
         end
-        let vmid = 0.5 * vsup
-        let delay = -1
-        meas tran delay trig v(ck) val=$&vmid rise=2 targ v(q$comp) val=$&target cross=1 td=52n > /dev/null
-        if delay < 0
-          echo "error: comparator $comp delay not measured"
+        if qforce > vhigh
+          let bit_force = 1
+        end
+        if qtrial < vlow
+          let bit = 0
+        end
+        if qtrial > vhigh
+          let bit = 1
+        end
+        if bit_force <> forced_bit
+          echo "error: comparator $comp missed the forced decision"
           quit 1
         end
-        if delay > delay_worst
-          let delay_worst = delay
+        if bit < 0
+          echo "error: comparator $comp unresolved 5 ns after the edge"
+          quit 1
+        end
+        if bit = 1
+          let high = trial
+        else
+          let low = trial
+        end
+
+        * delay of a changed decision
+        if bit <> forced_bit
+          if bit = 1
+            let target = vhigh
+          else
+            let target = vlow
+          end
+          let vmid = 0.5 * vsup
+          let delay = -1
+          meas tran delay trig v(ck) val=$&vmid rise=2 targ v(q$comp) val=$&target cross=1 td=45n > /dev/null
+          if delay < 0
+            echo "error: comparator $comp delay not measured"
+            quit 1
+          end
+          if delay > delay_worst
+            let delay_worst = delay
+          end
         end
       end
-      let step = step + 1
-    end
 
-    * a threshold outside the window never moves one bound
-    if low = threshold - window
-      echo "error: comparator $comp threshold below the search window"
-      quit 1
+      * a bound that never moved
+      let searching = 0
+      if low = low_start
+        let high = low_start
+        let low = low_start - span
+        let searching = 1
+      end
+      if high = high_start
+        let low = high_start
+        let high = high_start + span
+        let searching = 1
+      end
+      let shifts = shifts + searching
+      if shifts > 6
+        echo "error: comparator $comp threshold far outside the search window"
+        quit 1
+      end
     end
-    if high = threshold + window
-      echo "error: comparator $comp threshold above the search window"
-      quit 1
+    if $side < 0
+      let first_low = low
     end
     let center[index] = (low + high) / 2 - threshold
     let index = index + 1

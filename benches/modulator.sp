@@ -10,11 +10,11 @@ Whole modulator at -3 dBFS, calibration off
 .param fclk=20e6
 .param tclk={1/fclk}
 .param codes=512
-.param settle=64
+.param settle=8
 .param cycles=1
 .param fin={cycles*fclk/codes}
 .param amplitude={0.8*0.7079}
-* first code of the record: supply ramp, reset, settling, then 64 codes
+* first code of the record: supply ramp, reset and 32 clocks of settling, then 8 codes
 .param tedge={tclk/2}
 .param vstart=0
 .param tramp=0.5u
@@ -48,11 +48,9 @@ Rcal cal_en 0 1k
 
 Xdut inp inn vcm iref clk rst_n cal_en q0 q1 q2 q3 q4 q5 q6 done vdd 0 ctsd_modulator
 
-.option klu bypass=1
+.include benches/include/whole_ip_options.sp
 
 .control
-* ngspice drops trtol to 1 when XSPICE devices are present, which doubles the time points
-set xtrtol=7
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(xdut.xcore.v1p) v(xdut.xcore.v1n) v(xdut.xcore.v2p) v(xdut.xcore.v2n) v(vcm) i(Vsupply)
 tran 5n $&tstop_cs
 meas tran supply_current avg i(Vsupply) from=$&tstart_cs to=$&tstop_cs

@@ -25,5 +25,5 @@ Xint2 v1p v1n vg2p vg2n v2p v2n vcm ib_ota2 int_rst vdd vss integrator2
 Xquant v2p v2n ck ib_quant q0 q1 q2 q3 q4 q5 q6 vdd vss quantizer
 
 * CLOCK
-Xclock clk ck ckb vdd vss clockgen
+Xclock clk ck vdd vss clockgen
 .ends

@@ -10,12 +10,12 @@ XRINP v1p vg2p vss sky130_fd_pr__res_high_po w=1.41 l=85.64
 XRINN v1n vg2n vss sky130_fd_pr__res_high_po w=1.41 l=85.64
 
 * FEEDBACK
-XRZP v2n zp vss sky130_fd_pr__res_high_po w=1.41 l=67.40
-XRZN v2p zn vss sky130_fd_pr__res_high_po w=1.41 l=67.40
-XCP0 zp vg2p sky130_fd_pr__cap_mim_m3_1 w=27.84 l=27.84
-XCP1 zp vg2p sky130_fd_pr__cap_mim_m3_1 w=27.84 l=27.84
-XCN0 zn vg2n sky130_fd_pr__cap_mim_m3_1 w=27.84 l=27.84
-XCN1 zn vg2n sky130_fd_pr__cap_mim_m3_1 w=27.84 l=27.84
+XRZP v2n zp vss sky130_fd_pr__res_high_po w=1.41 l=57.13 $ a = 0.79 with v2 scaled by 0.85
+XRZN v2p zn vss sky130_fd_pr__res_high_po w=1.41 l=57.13
+XCP0 zp vg2p sky130_fd_pr__cap_mim_m3_1 w=33.60 l=33.60 $ b = 0.65, calmer at low RC than 0.80
+XCP1 zp vg2p sky130_fd_pr__cap_mim_m3_1 w=33.60 l=33.60
+XCN0 zn vg2n sky130_fd_pr__cap_mim_m3_1 w=33.60 l=33.60
+XCN1 zn vg2n sky130_fd_pr__cap_mim_m3_1 w=33.60 l=33.60
 XRSP zp rst_on vg2p vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XRSN zn rst_on vg2n vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 

@@ -22,8 +22,8 @@ XM8 outn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 * MILLER COMPENSATION
 XRCP d1n zp vss sky130_fd_pr__res_high_po w=1.41 l=3.14 $ zero offsets the pole of Rz and the VG load
 XRCN d1p zn vss sky130_fd_pr__res_high_po w=1.41 l=3.14
-XCCP zp outp sky130_fd_pr__cap_mim_m3_1 w=30.41 l=30.41
-XCCN zn outn sky130_fd_pr__cap_mim_m3_1 w=30.41 l=30.41
+XCCP zp outp sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.35 pF, loaded UGF over 120 MHz at 125 C
+XCCN zn outn sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * COMMON-MODE FEEDBACK
 XRSP outp cms vss sky130_fd_pr__res_high_po w=1.41 l=346.17

@@ -35,7 +35,63 @@ Outer threshold depends on history
    the gate line that it shares with the p sink. The outer threshold is 3.6 to
    5.8 mV lower after a decision above it than after one below. The bench
    searches each threshold from both sides and reports the centre; separate or
-   buffered sink gate lines are the next step.
+   buffered sink gate lines are the next step. With the ladder scaled (below)
+   the step is QQHYST (comparator bench, 30 samples at each corner).
+
+Ladder scaled with v2
+   At ff_hot v2 reached 0.62 V a side (modulator bench, chosen settings),
+   well past the quantizer's range, and the bottom taps left the string sinks
+   little room at ss_cold. The loop was made calmer (op-amp entries below),
+   and v2 and the ladder were scaled by 0.85 together. The segments are now
+   1.74 kOhm at the same 40 uA, so the thresholds are 0, +-0.136, +-0.272 and
+   +-0.408 V, and each comparator meets its threshold with its inputs 208 mV
+   under vcm instead of 240 mV.
+
+Set-reset latch cost
+   The NOR set-reset latch and its output inverter held 10 of the comparator's
+   32 devices, and the seven comparators are about a fifth of the whole IP in
+   every time step. Cross-coupled inverters set by ratioed pull-downs (2 um
+   against 0.84 um) now hold the decision and drive q directly. That leaves 28
+   devices and one gate less after each rising edge. q still settles within
+   1.2 ns of the edge (comparator bench, every corner).
+
+Comparator bench over its CPU share
+   The comparator bench took 125 CPU-minutes for its 90 samples in CI, about
+   61 s a sample at tt. Each sample ran 36 transients of 76 ns with a 0.5 ns
+   step limit, and each trial set v2 with ``alterparam`` and ``reset``, which
+   parses and expands the deck again (0.7 s). The bench now works as follows:
+
+   - ``alter`` rewrites the two v2 sources, so the deck is parsed once.
+   - Each trial runs from 1 ns before the forcing edge to 5 ns after the trial
+     edge, with a 5 ns step limit and KLU.
+   - A nodeset on q spares the set-reset latches gmin stepping in each
+     operating point.
+   - The first search of a threshold spans 20 mV around the preamplifier's
+     null, taken from two operating points, and the second spans 5 mV around
+     the first result. Both stay on the old 0.156 mV grid, and a search whose
+     bound never moves shifts its window and runs again.
+
+   A sample now takes 24 or 25 trials. The forcing level still holds for
+   5 ns after the forcing edge, because the outer step came out 0.5 mV smaller
+   when v2 moved 2 ns after it. On the first-cut cells the two benches gave:
+
+   =========  ================  ===================  ==================
+   Sample     offset_mv         outer_offset_mv      outer step (mV)
+              old, new          old, new             old, new
+   =========  ================  ===================  ==================
+   tt 1       0.391, 0.469      9.688, 9.609         -4.84, -5.00
+   tt 2       1.953, 1.953      2.500, 2.500         -4.84, -4.84
+   tt 3       -1.172, -1.172    -2.578, -2.578       -4.69, -4.69
+   ss_cold 1  0.234, 0.234      14.609, 14.609       -5.63, -5.63
+   ff_hot 1   0.469, 0.547      4.531, 4.453         -4.53, -4.69
+   =========  ================  ===================  ==================
+
+   The offsets agree within half a grid step, and a step differs by one grid
+   step where a single trial near a threshold flipped. On these cells the
+   new bench took 18 to 24 s a sample against 38 to 56 s.
+
+   The whole row (30 samples at each of three corners, schematic) then took
+   QQCPU CPU-minutes.
 
 Op-amps and integrators
 -----------------------
@@ -81,6 +137,41 @@ ota2 UGF under the real quantizer
    first estimate, and the UGF at 125 C fell from 101.8 to 99.25 MHz (ota2
    bench, tt). Cc of ota2 was cut from 2.0 to 1.85 pF, which gives 103.5 MHz
    at tt and ff_hot, 125 C, with at least 66 degrees of phase margin.
+
+Loop too lively at low RC
+   At ff_hot, where RC is about 0.8 of nominal, v1 reached 0.48 V and v2
+   0.62 V a side and the record read 74.6 dB (modulator bench, chosen
+   settings, symmetric DAC drivers). ota2's loaded UGF was 101.8 MHz at
+   125 C, and each op-amp lags the direct path by about a tenth of a clock
+   there. An ideal model of the loop with that lag on both integrators gives
+   the same swings, and with b = 0.80 in both integrators it grows without
+   bound at RC 0.73. We made three changes:
+
+   - b of the second integrator is 0.65 (C2 4.52 pF a side, R2 20.0 kOhm).
+   - v2 is scaled by 0.85 with the ladder, so Rz2 is 13.46 kOhm and a stays
+     0.79.
+   - ota2's Miller capacitors went from 1.85 to 1.35 pF. Its loaded UGF at
+     125 C is now 123.8 MHz or more, with 57.9 degrees of phase margin and
+     52.1 degrees in the common-mode loop (ota2 bench, worst of the three
+     corners).
+
+   The lower b costs quantization noise at high RC. With b at 0.60 ss_cold
+   read 72.5 dB and with 0.65 it read 73.9 dB, while at RC 0.73 the peaks of
+   v1 and v2 went from 0.21 and 0.35 V to 0.23 and 0.34 V (xtrtol 70 in both
+   pairs). Results with b at 0.65 (modulator bench, schematic, chosen
+   settings):
+
+   ===============================  ====  ==========  ======  ======
+   Corner                           RC    sinc3 SNDR  v1 (V)  v2 (V)
+   ===============================  ====  ==========  ======  ======
+   tt                               1.00  84.4        0.125   0.256
+   ss_cold                          1.23  73.5        0.097   0.244
+   ff_hot                           0.80  82.9        0.212   0.316
+   ss, -40 C, 1.7 V, res, cap low   0.73  85.6        0.255   0.330
+   ff, 125 C, 1.7 V, res, cap high  1.33  76.1        0.105   0.236
+   ===============================  ====  ==========  ======  ======
+
+   The last two are crossed corners outside CI, run with the same bench.
 
 DAC, return and bias
 --------------------
@@ -151,7 +242,8 @@ Four seconds a clock
    points. The decks set ``xtrtol=7`` for the d_cosim instance, with
    ``bypass=1`` and KLU, which brought the cost to about 1.9 s a clock (tt).
    The chaotic code sequence differs from the strict run, so the two were not
-   compared point by point.
+   compared point by point. Bypass later proved to cost accuracy, and the
+   whole-IP benches no longer use it (simulator settings, below).
 
 Floating done pin at DC
    The DC reference search of the calibration bench left the ``done`` pin with
@@ -189,24 +281,111 @@ Tone of the modulator bench
    the filter. That run was made before the ota2 and comparator changes above;
    ``make modulator-3cycle`` repeats it, and it stays on the pending list.
 
-Second harmonic limits the sinc3 SNDR
-   A fit of harmonics 2 and 3 beside the tone leaves 85 dB or more of SNR in
-   the 1-cycle records, so the residual is mostly second harmonic: -71.6 dBc at
-   tt, -65.4 dBc at ss_cold and -65.0 dBc at ff_hot (modulator bench, first
-   corner runs, no mismatch). A nominal, fully differential circuit should
-   cancel even orders, so a p/n asymmetry is at work. A regression on the
-   number of cells that switch each clock explains only 1.5 to 2.5 dB of it, so
-   it is not mainly the asymmetric switching of the DAC cells. The record of
-   512 codes is too short to separate more causes; the long records of the
-   model are the way to find it. Candidates still open: the DAC cell's
-   retiming latch, whose two outputs reach the p and n steering drivers through
-   different numbers of inverters, and the ladder, where comparator k compares
-   tap k of the p string with tap 6 - k of the n string.
+Second harmonic from the simulator and the DAC drivers
+   The first corner runs read 74.2 dB at tt with a second harmonic near
+   -66 dBc, which a nominal, fully differential circuit should cancel. Two
+   causes were found.
+
+   - The simulator. The decks ran with bypass and reltol 1e-3, which lets
+     Newton stop with up to 0.9 mV of error on nodes near vcm. Without bypass
+     and at reltol 1e-4 the same tt record read 83.0 dB (simulator settings,
+     below).
+   - The DAC cell's drivers. gn came one inverter after the retiming latch and
+     gp two, so a step up broke before it made and a step down made before it
+     broke. The charge that a cell delivers then depends on the direction of
+     its step, an error in the number of cells that switch, which is even in
+     the input. The p and n paths are now the same circuit (pass gate,
+     inverter, low-swing inverter) on complementary data, so a step down is
+     the mirror image of a step up.
+
+   The test was the same record with the input negated. For a mirror-symmetric
+   circuit the two sinc3-filtered outputs are mirror images, so half their sum
+   holds only the even-order error and the noise. At the first cut's settings
+   (bypass, reltol 1e-3, 8 settling codes, tt) the first-cut circuit left an
+   even part 71.0 dB under the tone and a mean-code offset of -2.1e-4 of full
+   scale. The same circuit with only the new DAC cell left 82.1 dB, under the
+   noise of the odd part (78.6 dB), and -3.6e-6. Its record read 78.3 dB
+   against 73.2 dB. With both fixes and the chosen settings the tt record left an even part
+   86.9 dB under the tone, again under the odd noise (85.5 dB), and -2.5e-6.
+
+   The ladder, the other candidate, is mirror-symmetric: comparator k meets
+   its threshold with both inputs at the same tap depth, and comparator 6 - k
+   is its mirror image with the inputs swapped.
 
 Swing over budget at ff_hot
    At ff_hot, where RC sits near 0.8 of nominal, v1 peaked at 0.42 V and v2 at
    0.56 V a side from vcm (modulator bench, sign-off run), against the 0.45 V
-   a side that the plan budgets. ota2's output stage compresses there, which
-   fits the lowest SNDR of the three corners (67.2 dB); at tt the peaks are
-   0.13 and 0.33 V. Scaling v2 down at low RC, or more swing in ota2, is the
-   next step.
+   a side that the plan budgets. At the chosen settings the peaks were 0.48 and
+   0.62 V. The loop and the quantizer changes under op-amps and integrators
+   and under quantizer brought them to 0.21 and 0.32 V (82.9 dB).
+
+Simulator settings
+   The whole-IP benches include ``benches/include/whole_ip_options.sp``:
+   KLU, no bypass, reltol 1e-4 and xtrtol 140. ngspice scales its time steps
+   with trtol times reltol, while Newton stops at reltol, so a tight reltol
+   with a raised trtol keeps the accuracy at a fraction of the cost. The tt
+   record of the first-cut circuit (637 clocks, 64 settling codes) under
+   each setting, bypass off:
+
+   ===========================  ==========  ====  =======  ==========
+   reltol, xtrtol               sinc3 SNDR  CPU   Points   Iterations
+                                (dB)        (s)   a clock  a point
+   ===========================  ==========  ====  =======  ==========
+   1e-4, 7 (reference)          82.99       4036  199      3.8
+   1e-4, 70                     82.64       1968  78       4.5
+   1e-4, 140 (chosen)           82.46       1567  64       4.8
+   1e-4, 300                    79.73       1301  50       4.8
+   ===========================  ==========  ====  =======  ==========
+
+   xtrtol 300 fell 3.3 dB under the reference and was not taken. The first
+   cut's own settings (bypass, reltol 1e-3, xtrtol 7) read 74.2 dB in its
+   sign-off run. The CPU times come from a machine shared with other runs,
+   so they read high by up to about a quarter.
+
+Cost of a clock
+   At the first cut's settings one clock cost about 1.9 s of CPU at tt, and
+   the chosen settings cost 2.5 s on the first-cut circuit (1,093 MOS, 64
+   time points a clock, 4.8 Newton iterations a point, 8 ms an iteration,
+   three quarters of it in device load). The points gather in the first 2 ns
+   after each clock edge, 22 to 27 an edge, and the quiet part of a clock
+   takes about 12 at the 5 ns step limit. Devices by block:
+
+   ============================  =========  =====
+   Block                         First cut  Now
+   ============================  =========  =====
+   DAC cells (8)                 672        608
+   of which drivers and latches  352        288
+   comparators (7)               224        196
+   common-mode return            58         58
+   bias                          39         39
+   DAC array                     33         33
+   op-amps, integrators          52         52
+   clock buffer, ladder          15         9
+   total                         1,093      995
+   ============================  =========  =====
+
+   The clock buffer lost its unused ckb driver and two stages, and each DAC
+   cell needs one clock inverter instead of two. A larger step limit, a smooth
+   clock source without breakpoints (which halved the points but doubled the
+   Newton iterations) and bypass were tried and left out. The tt record now
+   costs 1.7 s a clock at the chosen settings (56 points a clock, 4.6
+   iterations a point, 6.6 ms an iteration), against the 1.0 s aimed at. The
+   three corner runs took 15.5 to 18.6 CPU-minutes each, over the 15 minutes
+   aimed at for the longest run. Half the devices
+   are static in conversion (the trim ladders and switches of the eight
+   cells, the return's logic and the bias), and without bypass each one is
+   evaluated at every iteration.
+
+Start-up clocks
+   The bench settled 64 codes before its record, while the sinc3 filter
+   drops the first 117 codes of the record anyway. It now settles 8 codes
+   after the 32 start-up clocks of the controller, which saves 56 clocks a
+   run.
+
+Input switch at ss_cold
+   At ss_cold the input switches have 1 to 38 mV of overdrive (modulator
+   bench, device operating points over 150 clocks), so their resistance
+   follows the signal. The same ss_cold record with the switch gates driven
+   from an ideal 2.5 V, as a diagnostic copy, read 76.3 dB against 72.5 dB.
+   A switch with more gate drive, or a complementary one, would recover
+   those 4 dB.
