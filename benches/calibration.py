@@ -52,11 +52,9 @@ Rinn drive_cm inn 100
 Vcal cal_en_src 0 pwl(0 0 {{tramp}} {{vdd}})
 Rcal cal_en_src cal_en 1k
 Xdut inp inn vcm iref clk rst_n cal_en q0 q1 q2 q3 q4 q5 q6 done vdd 0 ctsd_modulator
-.option klu bypass=1
+.include {root}/benches/include/whole_ip_options.sp
 
 .control
-* ngspice drops trtol to 1 when XSPICE devices are present, which doubles the time points
-set xtrtol=7
 save {saved}
 tran 5n {tstop}
 wrdata record.txt {saved}
