@@ -62,19 +62,19 @@ modulator-3cycle: setup cosim
 	grep -q 'build/three_cycles/modulator.sp' build/three_cycles/modulator.toml
 	signoff sim build/three_cycles/modulator.toml modulator --corner $(CORNER)
 
-# crossed corners, outside CI: each block's shortest bench once, the modulator at both RC ends
-CROSSINGS       := ss_cold_low_rc ff_hot_high_rc sf fs
+# crossed corners, outside CI: each block's shortest bench once (one mismatch sample where a row
+# has samples), the modulator at both RC ends
+CROSSINGS       := ss_cold_low_rc,ff_hot_high_rc,sf,fs
 CROSSING_BLOCKS := ota1 ota2 comparator noise dac_trim
+JOBS            ?= 4
 crossings: setup cosim
 	mkdir -p build/crossings
-	for corner in $(CROSSINGS); do \
-	  signoff sim benches/crossings.toml $(CROSSING_BLOCKS) --corner $$corner --samples 0 \
-	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
-	  status=$$?; cat build/crossings/$$corner.log; [ $$status -eq 0 ] || exit 1; done
-	for corner in ss_cold_low_rc ff_hot_high_rc; do \
-	  signoff sim benches/crossings.toml modulator --corner $$corner --samples 0 \
-	    --out build/crossings/$${corner}_modulator > build/crossings/$${corner}_modulator.log 2>&1; \
-	  status=$$?; cat build/crossings/$${corner}_modulator.log; [ $$status -eq 0 ] || exit 1; done
+	status=0; \
+	signoff sim benches/crossings.toml $(CROSSING_BLOCKS) --corner $(CROSSINGS) --samples 1 -j $(JOBS) \
+	  --out build/crossings/blocks > build/crossings/blocks.log 2>&1 || status=1; \
+	signoff sim benches/crossings.toml modulator --corner ss_cold_low_rc,ff_hot_high_rc -j 2 \
+	  --out build/crossings/modulator > build/crossings/modulator.log 2>&1 || status=1; \
+	cat build/crossings/blocks.log build/crossings/modulator.log; exit $$status
 
 signoff: setup cosim
 	signoff run signoff/modulator.toml

@@ -14,12 +14,14 @@ Whole modulator at -3 dBFS, calibration off
 .param cycles=1
 .param fin={cycles*fclk/codes}
 .param amplitude={0.8*0.7079}
-* first code of the record: supply ramp, reset and 32 clocks of settling, then 8 codes
+* first code of the record: supply ramp, reset, the controller's 72 start-up clocks (the input
+* switches close at the last of them), then 8 codes
 .param tedge={tclk/2}
 .param vstart=0
 .param tramp=0.5u
-.param trelease=1u
-.param tstart=3u
+.param trelease=0.6u
+.param startup=72
+.param tstart={trelease + (startup + 1)*tclk}
 .param tstop={tstart + (settle + codes + 1)*tclk}
 .csparam tstart_cs={tstart}
 .csparam tclk_cs={tclk}

@@ -36,7 +36,8 @@ Outer threshold depends on history
    5.8 mV lower after a decision above it than after one below. The bench
    searches each threshold from both sides and reports the centre; separate or
    buffered sink gate lines are the next step. With the ladder scaled (below)
-   the step is QQHYST (comparator bench, 30 samples at each corner).
+   the step is -1.25 to -2.03 mV (comparator bench, 30 samples at each
+   corner, run build/dev/cmp).
 
 Ladder scaled with v2
    At ff_hot v2 reached 0.62 V a side (modulator bench, chosen settings),
@@ -90,8 +91,9 @@ Comparator bench over its CPU share
    step where a single trial near a threshold flipped. On these cells the
    new bench took 18 to 24 s a sample against 38 to 56 s.
 
-   The whole row (30 samples at each of three corners, schematic) then took
-   QQCPU CPU-minutes.
+   The whole row (30 samples at each of three corners, schematic, run
+   build/dev/cmp) then took 17.7 CPU-minutes, on three cores while six other
+   whole-IP runs shared the machine, against the 15 aimed at.
 
 Op-amps and integrators
 -----------------------
@@ -489,9 +491,9 @@ Slow trim legs
    to about 0.55 V when switched in and carry only nanoamperes, so they take
    microseconds to settle. The same settling acts within the calibration's
    4-clock reset and biases every comparison after a trim change, which the
-   SAR code less the DC best code shows. Dumping the legs into a node near the
-   cell's source node, through a small cascode, is the next step; it should
-   also remove the 2 LSB step at the 63 to 64 code change.
+   SAR code less the DC best code shows. Each leg now always conducts,
+   steered between src and a dump rail held near src, so no drain swings
+   when a bit changes (DAC, return and bias: trim ladder steps of 3 LSB).
 
 DC reference too slow on the whole core
    The calibration bench first searched the DC best code on the whole core,
@@ -612,13 +614,27 @@ Cost of a clock
 Start-up clocks
    The bench settled 64 codes before its record, while the sinc3 filter
    drops the first 117 codes of the record anyway. It now settles 8 codes
-   after the 32 start-up clocks of the controller, which saves 56 clocks a
-   run.
+   after the controller's start-up, which saves 56 clocks a run.
+
+Record before the input switches closed
+   The controller's start-up grew from 32 to 72 clocks (calibration, below),
+   while the modulator bench still began its record 40 clocks after reset.
+   The first 30 codes then held the idle pattern with the input open, and tt
+   read 58.9 dB (modulator bench, tt, the first run after the merge). The
+   bench now takes its start from the controller's start-up count, and reset
+   is released at 0.6 us, as in the calibration bench.
 
 Input switch at ss_cold
    At ss_cold the input switches have 1 to 38 mV of overdrive (modulator
    bench, device operating points over 150 clocks), so their resistance
    follows the signal. The same ss_cold record with the switch gates driven
    from an ideal 2.5 V, as a diagnostic copy, read 76.3 dB against 72.5 dB.
-   A switch with more gate drive, or a complementary one, would recover
-   those 4 dB.
+   That record was made with the controller's 32 start-up clocks, while the
+   filtered gate line still settled (calibration, below). With the 72 clocks
+   and the first integrator at its present impedance level the same ss_cold
+   record read 81.4 dB with the W = 40 um switch (run build/dev/mod_ss_cold)
+   and 78.6 dB with one of 160 um, whose Ron is 45 ohm and flat within 10 %
+   (run build/dev/sw160_ss_cold, a copy of the circuit). The records are
+   chaotic and scatter by a dB or two (tt read 80.5 and 78.9 dB in the same
+   pair), so the wider switch gave nothing measurable and the 40 um switch
+   stays.

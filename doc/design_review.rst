@@ -23,7 +23,7 @@ Serious faults
      - high
      - b lowered from 0.87 to 0.80; both op-amps aim at 100 MHz loaded UGF at
        125 C; the model takes the measured lags.
-     - ``main`` at ff_hot; ``ota1_ugf``; the ota2 UGF goal; ``sndr`` (model,
+     - ``main`` at ff_hot; ``ota1_ugf``; ``ota2_ugf``; ``sndr`` (model,
        pending).
    * - DAC flicker noise. Units sized for 0.4% matching carry 26 to 46 uV of
        in-band flicker, worst at -40 C.
@@ -77,7 +77,8 @@ Serious faults
    * - No DRC or LVS for the drawn array in a configuration of kind models.
      - high
      - A second configuration of kind analog holds dac_array alone.
-     - Not built yet: the drawn array and its configuration are pending.
+     - The configuration of the drawn array (kind analog): DRC, LVS and
+       ``dac_match`` on the extracted array.
    * - CI time. The locked rows imply about 300 CPU-minutes at 1.3 s a clock.
      - medium
      - The model sweeps RC inside one run; faults aim at short benches; the
@@ -131,3 +132,108 @@ Second review
        4.4 uV at tt, 125 C; the row itself is still open at ss_cold (design
        notes).
      - ``noise``, whose bench holds the whole bias block from the iref pin.
+
+Review of the corners work
+--------------------------
+
+A third reading, after the first circuit, covered the specification, the plan,
+the circuit and the planned corner and layout work, with a worked case for
+each fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The calibration figure rounds two ways. The SAR ends on a floor and
+       the DC search on the nearest code, so a cell 1.9 LSB off could read 1
+       and a correct pair with a half-LSB DNL step could read 2.
+     - high
+     - code_error_lsb is taken in current: DC points of cells 0 and 6 at
+       their SAR codes, |I6(SAR6) - I0(SAR0)| over the measured mean step.
+       The check build of the controller calibrates those two cells alone.
+     - ``calibration``, whose bench also prints each cell's SAR code, DC best
+       code, their difference and v2 at the last read edge.
+   * - CPU budget. Calibration and modulator runs alone hold about 5,400
+       clocks, 90 CPU-minutes at 1.0 s a clock, before the other benches.
+     - high
+     - A 20-clock calibration interval, fewer start-up clocks, dac_trim and
+       each DC search as one ngspice process, and a cost a clock measured and
+       cut (design notes, cost of a clock).
+     - The CPU-minutes by bench and the whole CI time in the README.
+   * - Crossed corners leave the analysed RC range: RC 0.73 at ss, -40 C with
+       low passives and 1.33 at ff, 125 C with high passives, against 0.8 to
+       1.2, while the first circuit overloaded at 0.8.
+     - medium
+     - Swing and stability hold over RC 0.73 to 1.33; b of the second
+       integrator lowered to 0.65 and v2 scaled with the ladder.
+     - ``make crossings``, which runs the modulator bench at both RC ends;
+       its figures are in the design notes.
+   * - A crossing as a corner of the configuration would run every row
+       without a corner list there too.
+     - medium
+     - The crossings are corners of a configuration of their own outside
+       signoff/ (benches/crossings.toml), run bench by bench; a row missed
+       there is a listed miss in the design notes.
+     - ``make crossings``.
+   * - The analog configuration cannot see the common centroid: an array with
+       segments side by side and no dummies passes DRC, LVS and dac_match.
+     - medium
+     - Rows of the array's own configuration from a check of the built
+       layout: centroids, one orientation, a whole dummy ring and equal
+       extracted drain capacitance. The planted layout fault swaps two
+       segments.
+     - ``array_centroid``, ``array_orientation``, ``array_dummies``,
+       ``array_drain_cap`` and the layout fault, which ``array_centroid``
+       catches.
+
+First corner runs
+-----------------
+
+The first circuit's sign-off run (SIGNOFF OPEN, 328 CPU-minutes) showed these
+faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - main 69.4 dB at ss_cold and 67.2 dB at ff_hot, with a second harmonic
+       near -66 dBc that a nominal differential circuit cancels.
+     - high
+     - Bypass off and reltol 1e-4 in every whole-IP deck; the p and n drivers
+       of each DAC cell made the same circuit on complementary data (design
+       notes, second harmonic).
+     - ``main`` at every corner; the negated-input record of the design notes.
+   * - v2 at 0.56 V a side at ff_hot, past the quantizer's range.
+     - high
+     - b of the second integrator 0.65, v2 and the ladder scaled by 0.85,
+       ota2's Miller capacitors cut to 1.35 pF.
+     - Peak v1 and v2 printed by the modulator bench at every corner and at
+       both RC ends of ``make crossings``.
+   * - code_error_lsb of 0 compared the SAR with itself, and the trim legs
+       swung between vdd and src, settling for microseconds.
+     - high
+     - The figure in current (above); trim legs always conduct, steered
+       between src and a dump rail held near src.
+     - ``calibration``; ``dac_match`` with the worst DNL printed.
+   * - noise 35.8 uV at ss_cold, 125 C, and dac_match 0.0803 % in one sample.
+     - medium
+     - A lower impedance level in the first integrator (Rin 8.0 kOhm, C1
+       11.2 pF, larger DAC units); thermometer trim units for the two upper
+       bits.
+     - ``noise`` at both temperature ends, ``dac_match`` with 8 samples.
+   * - The ota2 UGF was a goal, which sees only row figures.
+     - low
+     - A row of the project's own configuration.
+     - ``ota2_ugf`` at every corner and both temperature ends.
+   * - CI skipped configurations named signoff/dev_*.
+     - medium
+     - .ci/run runs every configuration in signoff/.
+     - .ci/run itself.
