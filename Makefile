@@ -62,15 +62,15 @@ modulator-3cycle: setup cosim
 	grep -q 'build/three_cycles/modulator.sp' build/three_cycles/modulator.toml
 	signoff sim build/three_cycles/modulator.toml modulator --corner $(CORNER)
 
-# crossed corners, outside CI: each block's shortest bench once (one mismatch sample where a row
-# has samples), the modulator at both RC ends
+# crossed corners, outside CI: each block's shortest bench once (two mismatch samples, the fewest
+# that signoff takes, where a row has samples), the modulator at both RC ends
 CROSSINGS       := ss_cold_low_rc,ff_hot_high_rc,sf,fs
 CROSSING_BLOCKS := ota1 ota2 comparator noise dac_trim
 JOBS            ?= 4
 crossings: setup cosim
 	mkdir -p build/crossings
 	status=0; \
-	signoff sim benches/crossings.toml $(CROSSING_BLOCKS) --corner $(CROSSINGS) --samples 1 -j $(JOBS) \
+	signoff sim benches/crossings.toml $(CROSSING_BLOCKS) --corner $(CROSSINGS) --samples 2 -j $(JOBS) \
 	  --out build/crossings/blocks > build/crossings/blocks.log 2>&1 || status=1; \
 	signoff sim benches/crossings.toml modulator --corner ss_cold_low_rc,ff_hot_high_rc -j 2 \
 	  --out build/crossings/modulator > build/crossings/modulator.log 2>&1 || status=1; \

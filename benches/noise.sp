@@ -19,6 +19,9 @@ XMload3 ib_quant ib_quant 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd
 Vdiff vd 0 dc 0 ac 1
 Gservo servo 0 v1p v1n 1u
 Cservo servo 0 1
+* The servo loop also has a false operating point with ota1 at a rail, which Newton found in one
+* mismatch sample at ss, -40 C with low passives; a start at the centre avoids it.
+.nodeset v(servo)=0 v(v1p)=0.9 v(v1n)=0.9
 Ecmp np1 0 vcm 0 1
 Voffp np2 np1 0.4
 Eservop np3 np2 servo 0 1

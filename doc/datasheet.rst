@@ -76,26 +76,28 @@ Performance
 Calibration
 -----------
 
-With cal_en high, the controller waits 32 clocks after rst_n rises while the
+With cal_en high, the controller waits 72 clocks after rst_n rises while the
 gate-line filter is bypassed, then opens the input switches and dumps every
 idle cell. For each cell and each trim bit, MSB first, it resets both
 integrators for 4 clocks, steers the cell to vg1p, the reference cell to vg1n
-and one return unit to each side for 30 clocks, and reads the middle
-comparator one clock later. The return units swap sides for the middle half of
-the interval. A bit takes 36 clocks, a cell 252 and all seven cells 1,764
-(88 us), after which the controller resets the integrators for 4 clocks, closes
-the input switches and raises done. With cal_en low every trim stays at mid code
-64 and conversion starts after the 32 settling clocks.
+and one return unit to each side for 20 clocks, and reads the middle
+comparator. The return units swap sides for the middle half of the interval.
+A bit takes 27 clocks, a cell 189 and all seven cells 1,323 (66 us), after
+which the controller resets the integrators for 4 clocks, closes the input
+switches and raises done. With cal_en low every trim stays at mid code 64 and
+conversion starts after the 72 start-up clocks.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
      - Value
-   * - Trim range and step
-     - +-3 % in 127 steps of about 4.7 nA (0.047 %)
-   * - Interval, reset, settling
-     - 30, 4 and 32 clocks (RTL parameters)
+   * - Trim
+     - 7 bits: bits 6 and 5 as three thermometer units of 32 LSB, bit 4 one
+       leg, bits 3 to 0 an M-2M ladder; every leg always conducts, steered
+       between the cell's source node and a dump rail
+   * - Interval, reset, start-up
+     - 20, 4 and 72 clocks (RTL parameters)
 
 Plots
 -----

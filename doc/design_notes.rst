@@ -513,8 +513,10 @@ Tone of the modulator bench
    The bench now runs 1 cycle (39 kHz), so harmonics 2 to 6 are in band. With
    3 cycles the same circuit read 65.5 dB at tt with every harmonic under
    -76 dBc, so that record is limited by noise, and its tone is 2.4 dB down in
-   the filter. That run was made before the ota2 and comparator changes above;
-   ``make modulator-3cycle`` repeats it, and it stays on the pending list.
+   the filter. That run was made before the ota2 and comparator changes above.
+   ``make modulator-3cycle`` repeats it: the present circuit reads 80.1 dB
+   there (tt, run build/signoff/modulator.sim.modulator), so the plan's tone
+   meets the 70 dB row too.
 
 Second harmonic from the simulator and the DAC drivers
    The first corner runs read 74.2 dB at tt with a second harmonic near
@@ -638,3 +640,56 @@ Input switch at ss_cold
    chaotic and scatter by a dB or two (tt read 80.5 and 78.9 dB in the same
    pair), so the wider switch gave nothing measurable and the 40 um switch
    stays.
+
+Crossed corners
+---------------
+
+``make crossings`` runs each block's shortest bench once at four crossings of
+the specification's ranges, outside CI: ss, 1.7 V, -40 C with res and cap low
+(RC about 0.73); ff, 1.7 V, 125 C with res and cap high (RC about 1.33); and
+sf and fs at 1.8 V, 27 C. The op-amp and noise benches run at -40 and 125 C
+as their rows ask, and rows with samples take two, the fewest that signoff
+takes. The modulator bench runs at the two RC ends. Figures from runs
+build/crossings/blocks and build/crossings/modulator (schematic, with the
+extracted DAC array), worst over the temperatures:
+
+===============================  =======  =======  =======  =======
+Figure                           ss, low  ff, high sf       fs
+                                 RC       RC
+===============================  =======  =======  =======  =======
+ota1 gain (dB), row 50           57.65    52.45    58.07    49.39
+ota1 UGF (MHz), row 60           113.4    164.0    144.4    114.7
+ota1 phase margin (deg), row 55  66.0     76.3     73.3     69.4
+ota2 UGF (MHz), row 100          125.0    121.5    129.5    115.2
+ota2 phase margin (deg), row 45  59.0     66.4     63.5     61.7
+ota2 CM margin (deg), row 45     51.3     63.9     61.1     57.0
+noise (uV), row 35               26.5     32.3     29.2     30.1
+comparator sigma, middle (mV)    1.10     1.05     1.22     1.05
+comparator sigma, outer (mV)     4.59     3.59     4.36     4.14
+comparator delay (ns)            1.38     0.92     1.03     0.92
+dac_match (%), row 0.08          0.023    0.025    0.028    0.030
+worst DNL of the trim (LSB)      0.38     0.31     0.26     0.34
+sinc3 SNDR (dB), row 70          83.0     73.5
+peak v1, v2 (V a side)           0.25,    0.10,
+                                 0.35     0.23
+===============================  =======  =======  =======  =======
+
+The comparator figures are sigmas of two samples, so they show only that the
+quantizer works there; the offset rows themselves take 30. At ff with high
+passives the middle threshold moves by 0.8 to 0.9 mV and the outer one by
+-4.7 to -4.8 mV with the previous decision, against 0.3 and -2.0 mV or less at
+the locked corners (outer threshold depends on history, above).
+
+Listed misses at the crossings:
+
+- ota1 gain is 49.39 dB at fs and 125 C, under the row's 50 dB. The fs corner
+  weakens the PMOS loads while the hot NMOS pairs lose output resistance. The
+  locked corners give 52.4 dB or more. Not mended here; longer second-stage
+  devices would be the next step.
+
+Failures met at the crossings and mended:
+
+- The noise bench stopped in one mismatch sample at ss, -40 C with low
+  passives: its operating point put ota1 at a rail (v1 at -1.63 V), a false
+  solution of the bench's DC servo loop. The same deck with a nodeset at the
+  centre read 26.7 uV, and the bench now carries that nodeset.

@@ -119,7 +119,7 @@ Second review
      - high
      - The modulator bench now runs one cycle in 512 codes (39 kHz), so
        harmonics 2 to 6 fall in band and reach the fit. The same bench with 3
-       cycles stays a make target and a listed miss (design notes).
+       cycles stays a make target (80.1 dB at tt, design notes).
      - ``main_tt`` and ``main``.
    * - Noise of the bias mirrors from the 10 uA iref is missing from the
        budget. Relative noise survives mirroring, and one 10 uA diode alone
