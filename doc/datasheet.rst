@@ -80,8 +80,10 @@ With cal_en high, the controller waits 72 clocks after rst_n rises while the
 gate-line filter is bypassed, then opens the input switches and dumps every
 idle cell. For each cell and each trim bit, MSB first, it resets both
 integrators for 4 clocks, steers the cell to vg1p, the reference cell to vg1n
-and one return unit to each side for 20 clocks, and reads the middle
-comparator. The return units swap sides for the middle half of the interval.
+and one return unit to each side from the last two of those clocks on, lets
+the integrators run for 20 clocks, and reads the middle comparator. The
+cells turn on inside the reset, so their turn-on charge stays out of the
+integral. The return units swap sides for the middle half of the interval.
 A bit takes 27 clocks, a cell 189 and all seven cells 1,323 (66 us), after
 which the controller resets the integrators for 4 clocks, closes the input
 switches and raises done. With cal_en low every trim stays at mid code 64 and

@@ -461,6 +461,55 @@ Interval of 20 clocks
    stays under 15 minutes only once a clock costs 1.7 s or less. The DC deck
    adds 8 to 40 s.
 
+Calibration over 1 LSB at ff_hot
+   With bypass off and reltol 1e-4, and the symmetric DAC drivers, the
+   calibration bench reads 0.51 and 0.31 LSB at tt (run build/dev/cal_tt),
+   0.45 and 0.70 LSB at ss_cold, but 1.24 and 1.00 LSB at ff_hot (run
+   build/dev/cal_corners), against 1. A fit of v2 at each read edge to the DC
+   current of the code tried (14 comparisons a run, one slope, one common
+   offset, one step for cell 6) shows where it comes from. Cell 6 reads
+   weaker in the loop than its DC current says, by 0.06 and 0.10 LSB at
+   ss_cold, 0.15 and 0.25 LSB at tt and 0.64 and 0.83 LSB at ff_hot. A drift
+   in time fits the first ff_hot sample four times worse than that step, so
+   the error belongs to the cell and not to the time of its turn. The floor
+   of the SAR already spends up to 1 LSB between two cells, so a cell error
+   of about 0.7 LSB breaks the row.
+
+   Two tests on the DAC and its bias alone, at ff_hot, sample 1, with ideal
+   virtual grounds, narrowed the cause (runs build/dev/dyn):
+
+   - Clocking the retiming latches leaves a steered cell's mean current
+     within 1 pA of its DC value, so the latch nodes that float during the
+     high clock phase are not the cause.
+   - A cell steered from dump to its output for 20 clocks delivers about
+     20 fC less than its DC current times the interval (2.4 LSB), cell 0
+     20.7 fC and cell 6 19.4 fC. The cells differ there by only 0.15 LSB.
+
+   So most of the cell error arises with the real virtual ground. The
+   integrators left reset on the same edge that steered the cell, and the
+   retiming latch turned the cell on half a clock later, inside the
+   integral, while its turn-off came after the read edge. The charge of each
+   cell's turn-on into the moving virtual ground was therefore integrated
+   once per comparison, and it differs from cell to cell.
+
+   The controller now steers the cell, the reference cell and the return
+   units from the last two clocks of the reset on, so each turn-on charge
+   goes into the reset switches, and the integral holds only the steady
+   currents. With that change (run build/dev/cal_early, every corner, two
+   samples each) the bench reads:
+
+   =======  ==========  ==========  ==============================
+   Corner   Sample 1    Sample 2    Cell 6 step of the fit (LSB)
+   =======  ==========  ==========  ==============================
+   tt       0.57        0.31        -0.01, -0.03
+   ss_cold  0.38        0.70        0.04, -0.01
+   ff_hot   0.76        0.01        -0.31, -0.12
+   =======  ==========  ==========  ==============================
+
+   The row is met at every corner. What remains of the cell step at ff_hot
+   is under a third of an LSB; the rest of each figure is the floor of the
+   two SAR searches.
+
 Whole modulator
 ---------------
 

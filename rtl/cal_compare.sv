@@ -63,11 +63,18 @@ module cal_compare #(
     end
   end
 
+  // STEERING
+  // The cells and the return units turn on two clocks before the integrators
+  // leave reset, so the charge of each turn-on goes into the reset switches
+  // and not into the integral. They turn off after the read edge.
+  localparam int EARLY = 2;
+  assign int_rst = (state != INTEGRATE);
+  assign steer   = (state == INTEGRATE)
+                || ((state == RESET) && (count >= COUNT_BITS'(RESET_CLOCKS - EARLY)));
+
   // RETURN CHOPPING
   // The return units swap sides for the middle half of the interval, so their
   // mismatch cancels in both integrals.
-  assign int_rst = (state != INTEGRATE);
-  assign steer   = (state == INTEGRATE);
   assign swap    = (state == INTEGRATE)
                 && (count >= COUNT_BITS'(INTERVAL / 4))
                 && (count <  COUNT_BITS'((3 * INTERVAL) / 4));

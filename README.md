@@ -27,8 +27,10 @@ stands in or between the blocks.
    bias (all currents from iref, DAC gate line, vcm)   clockgen   calibration (d_cosim)
 ```
 
-The loop is L(s) = (a + b/(sT))^2 per unit of full scale with a = 0.79 and b = 0.80.
-The resistors Rz1 and Rz2 give the direct path that absorbs the half-clock DAC delay.
+The loop is L(s) = (a1 + b1/(sT)) (a2 + b2/(sT)) per unit of full scale, with a1 = a2 = 0.79,
+b1 = 0.80 and b2 = 0.65 (the lower b2 keeps the loop calm at RC 0.73). The resistors Rz1
+and Rz2 give the direct path that absorbs the half-clock DAC delay. v2 and the ladder are
+scaled together by 0.85, so the thresholds sit at 0, +-0.136, +-0.272 and +-0.408 V.
 
 | Block | File | Contents |
 |---|---|---|
@@ -37,10 +39,10 @@ The resistors Rz1 and Rz2 give the direct path that absorbs the half-clock DAC d
 | integrator1, integrator2 | cells/integrator*.spice | op-amp, Rin or R2, Rz, C, reset switches, input switches |
 | ota1, ota2 | cells/ota*.spice | two-stage Miller op-amps with continuous-time CMFB |
 | quantizer | cells/quantizer.spice | one ladder and seven comparators |
-| comparator, ladder | cells/comparator.spice, cells/ladder.spice | preamp, latch, SR latch; two strings from v2p and v2n |
+| comparator, ladder | cells/comparator.spice, cells/ladder.spice | preamp, latch, set-reset pair; two strings from v2p and v2n |
 | dac | cells/dac.spice | dac_array, eight dac_cell, cm_return |
-| dac_cell, dac_array, cm_return | cells/dac_*.spice, cells/cm_return.spice | cascode, steering, 7-bit trim, retiming latch; main sources; return |
-| bias, clockgen | cells/bias.spice, cells/clockgen.spice | mirrors from iref, gate-line filter, vcm divider; clock buffers |
+| dac_cell, dac_array, cm_return | cells/dac_*.spice, cells/cm_return.spice | cascode, steering, 7-bit steered trim, retiming latches; main sources (drawn); return |
+| bias, clockgen | cells/bias.spice, cells/clockgen.spice | mirrors from iref, gate-line filter, vcm divider; clock buffer |
 | calibration | rtl/calibration.sv, rtl/cal_compare.sv | start-up trim controller |
 
 ## Ports
@@ -99,6 +101,19 @@ its configuration of kind analog, the logic bench, reset test and flow, and the 
 faults of the model, the layout and the logic. The modulator bench with the plan's tone of
 3 cycles in 512 codes is a listed miss (65.5 dB at tt, `make modulator-3cycle`). The full
 list, with reasons, is signoff/pending.
+
+## Layout
+
+The main current sources of the eight DAC cells are drawn as one array (layout/dac_array.tcl,
+drawn by Magic from the kit's device generators; `make layout` builds build/layout/dac_array.gds).
+Each cell's four segments sit in a common centroid of 4 by 8 with a whole dummy ring, and the
+eight drain tracks run in metal3 over the gates. The configuration signoff/dac_array.toml
+(kind analog) runs DRC, LVS and extraction on it, its dac_match row on the extracted array,
+and four rows from layout/array_check.py on the built GDS: centroids, orientation, dummies and
+the spread of extracted drain capacitance. The other blocks are not drawn yet; the modulator
+configuration simulates the extracted array beside their schematics.
+
+![DAC array](doc/plots/dac_array.png)
 
 ## Running it
 
