@@ -7,9 +7,10 @@ Second-order continuous-time delta-sigma modulator, SKY130
 The modulator converts a 1.6 V peak-to-peak differential input at a 20 MHz clock
 into a 3-bit thermometer code for a decimation filter that follows it. Its band
 is 250 kHz (OSR 40). A start-up calibration trims the seven feedback DAC cells
-against a reference cell. Every figure below names the bench and corner that
-gave it; all come from schematic netlists with estimated wire loads, since no
-block is drawn yet.
+against a reference cell. Every figure below comes from the CI run named in the
+README (a fresh clone, 20 December 2026) and names the bench and corner that gave
+it. The blocks are simulated from their schematics with estimated wire loads,
+except the DAC array, which is drawn and simulated from its extracted netlist.
 
 Operating conditions
 --------------------
@@ -43,34 +44,43 @@ Performance
      - Value
      - Conditions (bench)
    * - sinc3 SNDR, -3 dBFS, 1 cycle in 512 codes, calibration off
-     - 74.2 dB at tt, 69.4 dB at ss_cold, 67.2 dB at ff_hot
+     - 80.5 dB at tt, 81.4 dB at ss_cold, 84.2 dB at ff_hot
      - modulator
+   * - sinc3 SNDR, -3 dBFS, 3 cycles in 512 codes
+     - 80.1 dB at tt
+     - modulator (``make modulator-3cycle``)
    * - Supply power while converting
-     - 4.57 mW at tt
+     - 4.67 mW at tt
      - modulator
    * - Peak swing of v1 and v2 from vcm, a side
-     - 0.13 and 0.33 V at tt; 0.42 and 0.56 V at ff_hot
+     - 0.12 and 0.25 V at tt; 0.21 and 0.34 V at ff_hot
      - modulator
    * - ota1 DC gain, UGF, phase margin, CM loop phase margin (worst)
-     - 52.4 dB, 116.8 MHz, 60.5 deg, 59.9 deg
+     - 52.4 dB, 116.0 MHz, 64.6 deg, 59.6 deg
      - ota1, ff_hot, 125 C, worst of conversion, calibration and reset
    * - ota2 UGF, phase margin, CM loop phase margin (worst)
-     - 101.3 MHz (tt, 125 C), 66.3 deg, 59.2 deg (ff_hot, 125 C)
+     - 123.8 MHz (tt, 125 C), 57.9 deg, 52.1 deg (ff_hot, 125 C)
      - ota2, loaded by the quantizer
    * - Comparator offset sigma, middle and highest threshold
-     - 4.49 and 5.84 mV (ss_cold); 4.29 and 5.14 mV (tt)
-     - comparator, 30 samples
+     - 4.17 and 4.33 mV
+     - comparator, 30 samples, ss_cold
    * - Input-referred noise, 100 Hz to 250 kHz (.noise estimate)
-     - 33.4 uV at tt, 125 C; 35.8 uV at ss_cold, 125 C
+     - 31.4 uV at ss_cold, 125 C (24.0 to 31.4 uV over the corners and
+       both temperature ends)
      - noise, DAC at code 7
    * - DAC cell spread from the mean of seven, trimmed and untrimmed
-     - 0.080 % and 0.45 % (worst of 8 samples)
-     - dac_trim, ff_hot and ss_cold
-   * - Calibration of one cell, distance from its stepped transition
-     - 0 LSB at every corner, 2 samples each
-     - calibration
+     - 0.030 % (ff_hot) and 0.29 % (ss_cold), worst of 8 samples
+     - dac_trim, extracted array
+   * - Worst DNL of the trim
+     - 0.40 LSB (ss_cold, 8 samples)
+     - dac_trim
+   * - Calibration: distance of cells 0 and 6 after calibration, in
+       current, over the mean trim step
+     - 0.76 LSB worst (ff_hot); 0.57 and 0.31 at tt; 0.38 and 0.70 at
+       ss_cold; 0.76 and 0.01 at ff_hot
+     - calibration, 2 samples a corner
    * - SAR code less the DC best code (common offset of the trim path)
-     - -1 to +5 LSB
+     - -2 to +19 LSB
      - calibration
 
 Calibration
@@ -98,6 +108,9 @@ conversion starts after the 72 start-up clocks.
      - 7 bits: bits 6 and 5 as three thermometer units of 32 LSB, bit 4 one
        leg, bits 3 to 0 an M-2M ladder; every leg always conducts, steered
        between the cell's source node and a dump rail
+   * - Trim range and step
+     - 6.1 to 6.9 % of the unit in 127 steps of 0.048 to 0.054 % (dac_trim,
+       ss_cold to ff_hot)
    * - Interval, reset, start-up
      - 20, 4 and 72 clocks (RTL parameters)
 
@@ -111,8 +124,14 @@ of the sine fit.
 
 .. image:: plots/calibration_tt.png
 
-v2 at the read edge of each comparison while cell 0 is calibrated, with the
-trial code above each bar.
+v2 at the read edge of each comparison while cells 0 and 6 are calibrated
+(tt, sample 1), with the trial code above each bar.
+
+.. image:: plots/dac_array.png
+
+The drawn DAC array: eight cells of four segments in a common centroid of 4 by
+8 with a dummy ring (DRC clean, LVS match, extracted drain capacitance equal
+within 0.46 %).
 
 Open items
 ----------

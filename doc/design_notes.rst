@@ -93,7 +93,8 @@ Comparator bench over its CPU share
 
    The whole row (30 samples at each of three corners, schematic, run
    build/dev/cmp) then took 17.7 CPU-minutes, on three cores while six other
-   whole-IP runs shared the machine, against the 15 aimed at.
+   whole-IP runs shared the machine, and 16.9 CPU-minutes in the CI run of
+   the README, against the 15 aimed at.
 
 Op-amps and integrators
 -----------------------
@@ -459,7 +460,10 @@ Interval of 20 clocks
    of two cells is about 505 clocks. Its transient took 19 to 21 CPU-minutes
    at each corner with the present simulator settings (bypass on), so a run
    stays under 15 minutes only once a clock costs 1.7 s or less. The DC deck
-   adds 8 to 40 s.
+   adds 8 to 40 s. Without bypass, at reltol 1e-4, with the lighter DAC
+   drivers and comparators, the six runs took 98.7 CPU-minutes, 16.5 a run,
+   with all six sharing the 8 cores (run build/dev/cal_early). That is still
+   over the 15 minutes aimed at for one run.
 
 Calibration over 1 LSB at ff_hot
    With bypass off and reltol 1e-4, and the symmetric DAC drivers, the
@@ -657,8 +661,15 @@ Cost of a clock
    costs 1.7 s a clock at the chosen settings (56 points a clock, 4.6
    iterations a point, 6.6 ms an iteration), against the 1.0 s aimed at. The
    three corner runs took 15.5 to 18.6 CPU-minutes each, over the 15 minutes
-   aimed at for the longest run. Half the devices
-   are static in conversion (the trim ladders and switches of the eight
+   aimed at for the longest run. With the steered trim (94 devices a cell,
+   1,142 MOS in the whole IP) and the 72 start-up clocks, a run of 606 clocks took 21.0 to 24.2 CPU-minutes,
+   2.1 to 2.4 s a clock, with five runs sharing the 8 cores (runs
+   build/dev/mod_tt, mod_ss_cold, mod_ff_hot). The same tt deck cut to 158
+   clocks took 337 s (2.1 s a clock, 50 accepted points a clock, 4.8
+   iterations a point, run build/dev/cpu_base), and 413 s with Gear
+   integration in place of the trapezoidal rule, which rejected twice as
+   many time points (run build/dev/cpu_gear), so Gear was left out. Half the
+   devices are static in conversion (the trim ladders and switches of the eight
    cells, the return's logic and the bias), and without bypass each one is
    evaluated at every iteration.
 

@@ -221,7 +221,9 @@ faults.
        swung between vdd and src, settling for microseconds.
      - high
      - The figure in current (above); trim legs always conduct, steered
-       between src and a dump rail held near src.
+       between src and a dump rail held near src; the cells turn on inside
+       the integrators' reset, so their turn-on charge stays out of the
+       comparison (design notes, calibration over 1 LSB at ff_hot).
      - ``calibration``; ``dac_match`` with the worst DNL printed.
    * - noise 35.8 uV at ss_cold, 125 C, and dac_match 0.0803 % in one sample.
      - medium

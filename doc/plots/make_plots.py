@@ -37,18 +37,22 @@ def modulator_output(folder, name):
 
 
 def calibration_steps(folder, name):
-    data = np.loadtxt(os.path.join(folder, "comparisons.txt"))
+    """v2 at the read edge of each SAR comparison of cells 0 and 6 (comparisons.txt: cell, code,
+    weaker, v2 in V), with the trial code above each bar."""
+    data = np.loadtxt(os.path.join(folder, "comparisons.txt"), ndmin=2)
     figure, axis = plt.subplots(figsize=(6.4, 3.0))
     index = np.arange(1, data.shape[0] + 1)
-    colours = ["C3" if weaker else "C0" for weaker in data[:, 1]]
-    axis.bar(index, data[:, 2] * 1000, color=colours)
-    for position, code in zip(index, data[:, 0]):
-        axis.annotate("%d" % code, (position, 0), textcoords="offset points", xytext=(0, 3),
+    colours = ["C3" if weaker else "C0" for weaker in data[:, 2]]
+    axis.bar(index, data[:, 3] * 1000, color=colours)
+    for position, code, value in zip(index, data[:, 1], data[:, 3] * 1000):
+        axis.annotate("%d" % code, (position, max(value, 0)), textcoords="offset points", xytext=(0, 3),
                       ha="center", fontsize=7)
-    axis.axvline(7.5, color="0.6", linewidth=0.6)
-    axis.set_xlabel("comparison (seven SAR bits, then five stepped codes)")
+    first = int(np.sum(data[:, 0] == data[0, 0]))
+    axis.axvline(first + 0.5, color="0.6", linewidth=0.6)
+    axis.axhline(0, color="0.3", linewidth=0.5)
+    axis.set_xlabel("comparison (seven SAR bits of cell %d, then of cell %d)" % (data[0, 0], data[-1, 0]))
     axis.set_ylabel("v2 at the read edge (mV)")
-    axis.set_title("Calibration of cell 0, tt, sample 1 (red: cell weaker than the reference)", fontsize=9)
+    axis.set_title("Calibration, tt, sample 1 (red: cell weaker than the reference)", fontsize=9)
     figure.tight_layout()
     figure.savefig(os.path.join(HERE, name), dpi=90)
 

@@ -61,46 +61,58 @@ scaled together by 0.85, so the thresholds sit at 0, +-0.136, +-0.272 and +-0.40
 
 ## Results
 
-Every figure is from the schematic netlists with estimated wire loads (no block is drawn
-yet), from one `signoff run signoff/modulator.toml` inside `.ci/run` on a fresh clone, the
-worst over the corners and temperatures that the row names. The corners are tt (1.8 V,
-27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high) and ff_hot (ff, 1.9 V, 125 C, res and
-cap low).
+Every figure below is from one `.ci/run` on a fresh clone of the commit that added the
+calibration's early steering (CI run of 20 December 2026, folder build/signoff/ of that
+clone), the worst over the corners, temperatures and samples that the row names. The corners
+are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high) and ff_hot (ff, 1.9 V,
+125 C, res and cap low). Netlists: every block from its schematic with estimated wire loads,
+except the DAC array, which benches that hold it simulate from its extracted netlist.
 
-| Row | Limit | Figure | Bench | Where | Status |
+| Row | Limit | Figure | Bench | Worst at | Status |
 |---|---|---|---|---|---|
-| main_tt | >= 70 dB | 74.2 dB | modulator (sinc3 SNDR, -3 dBFS, 1 cycle in 512 codes) | tt | met |
-| main | >= 70 dB | 67.2 dB (69.4 at ss_cold) | modulator | ff_hot | pending |
-| power | <= 6.5 mW | 4.57 mW | modulator (supply current while converting) | tt | met |
+| main_tt | >= 70 dB | 80.5 dB | modulator (sinc3 SNDR, -3 dBFS, 1 cycle in 512 codes) | tt | met |
+| main | >= 70 dB | 80.5 dB (81.4 at ss_cold, 84.2 at ff_hot) | modulator | tt | met |
+| power | <= 6.5 mW | 4.67 mW | modulator (supply current while converting) | tt | met |
 | ota1_gain | >= 50 dB | 52.4 dB | ota1 (worst of conversion, calibration, reset) | ff_hot, 125 C | met |
-| ota1_ugf | >= 60 MHz | 116.8 MHz | ota1 | ff_hot, 125 C | met |
-| ota1_pm | >= 55 deg | 60.5 deg | ota1 | ff_hot, 125 C | met |
-| ota1_cm_pm | >= 45 deg | 59.9 deg | ota1 | ff_hot, 125 C | met |
-| ota2_pm | >= 45 deg | 66.3 deg | ota2 (loaded by the quantizer) | ff_hot, 125 C | met |
-| ota2_cm_pm | >= 45 deg | 59.2 deg | ota2 | ff_hot, 125 C | met |
-| ota2 UGF (project goal) | >= 100 MHz | 101.3 MHz | ota2 | tt, 125 C | met; the goal itself is pending, since signoff's goals see only row figures |
-| comparator_offset | sigma <= 6 mV | 4.49 mV | comparator, 30 samples | ss_cold | met |
-| comparator_offset_outer | sigma <= 6 mV | 5.84 mV | comparator, 30 samples | ss_cold | met |
-| noise | <= 35 uV | 35.83 uV (.noise estimate) | noise (DAC at code 7, bias from the iref pin) | ss_cold, 125 C | pending |
-| dac_match | <= 0.08 % | 0.0803 % | dac_trim, 8 samples | ff_hot | pending |
-| dac_untrimmed (stretch) | <= 3 % | 0.45 % | dac_trim, 8 samples | ss_cold | met |
-| calibration | <= 1 LSB | 0 LSB | calibration (whole IP, d_cosim), 2 samples | every corner | met |
+| ota1_ugf | >= 60 MHz | 116.0 MHz | ota1 | ff_hot, 125 C | met |
+| ota1_pm | >= 55 deg | 64.6 deg | ota1 | ff_hot, 125 C | met |
+| ota1_cm_pm | >= 45 deg | 59.6 deg | ota1 | ff_hot, 125 C | met |
+| ota2_ugf (project row) | >= 100 MHz | 123.8 MHz | ota2 (loaded by the quantizer) | tt, 125 C | met |
+| ota2_pm | >= 45 deg | 57.9 deg | ota2 | ff_hot, 125 C | met |
+| ota2_cm_pm | >= 45 deg | 52.1 deg | ota2 | ff_hot, 125 C | met |
+| comparator_offset | sigma <= 6 mV | 4.17 mV | comparator, 30 samples | ss_cold | met |
+| comparator_offset_outer | sigma <= 6 mV | 4.33 mV | comparator, 30 samples | ss_cold | met |
+| noise | <= 35 uV | 31.4 uV (.noise estimate) | noise (DAC at code 7, bias from the iref pin) | ss_cold, 125 C | met |
+| dac_match | <= 0.08 % | 0.030 % | dac_trim, 8 samples, extracted array | ff_hot | met |
+| dac_untrimmed (stretch) | <= 3 % | 0.29 % | dac_trim, 8 samples | ss_cold | met |
+| calibration | <= 1 LSB | 0.76 LSB | calibration (whole IP, d_cosim), 2 samples | ff_hot | met |
 | sndr, sndr_stretch, sndr_uncalibrated | >= 68, 74, 60 dB | not built | model | | pending |
 | agreement | <= 0.3 % FS | not built | agreement | | pending |
 | logic_bench, logic_reset, flow_* | | not built | logic, flow | | pending |
 
-The modulator bench also prints the peak swings of v1 and v2 from vcm: 0.13 and 0.33 V a
-side at tt, but 0.42 and 0.56 V at ff_hot, over the plan's 0.45 V.
+The drawn array's own configuration (signoff/dac_array.toml) passes DRC, LVS (33 devices,
+10 ports), array_centroid (0 um), array_orientation (0), array_dummies (0) and
+array_drain_cap (0.46 %), and its layout fault is caught by array_centroid. Its dac_match
+row (0.030 %) is listed as open with a reason that starts with 'tool:': signoff reports it
+unmeasured while the DAC cells, return and bias beside the array are not drawn.
 
-The calibration bench also prints, at each corner and sample, the final code (63 to 73),
-v2 at the last read edge (-0.4 to 47 mV) and the SAR code less the DC best code of the same
-cell (-1 to +5 LSB), which is the common offset of the trim path.
+Beside the rows, the benches print:
 
-Pending, beside the rows above: the loop model and its two rows, the drawn DAC array with
-its configuration of kind analog, the logic bench, reset test and flow, and the planted
-faults of the model, the layout and the logic. The modulator bench with the plan's tone of
-3 cycles in 512 codes is a listed miss (65.5 dB at tt, `make modulator-3cycle`). The full
-list, with reasons, is signoff/pending.
+- modulator: peak v1 and v2 from vcm, 0.12 and 0.25 V a side at tt, 0.12 and 0.23 V at
+  ss_cold, 0.21 and 0.34 V at ff_hot, inside the plan's 0.45 V.
+- dac_trim: the worst DNL of the trim over 8 samples, 0.36, 0.40 and 0.33 LSB at tt,
+  ss_cold and ff_hot; an LSB of 0.048 to 0.054 % of the unit over a range of 6.1 to 6.9 %.
+- calibration: each cell's SAR code less its DC best code, -2 to +19 (the common offset of
+  the trim path, which the figure in current cancels), and v2 at the last read edge, -1.8 to
+  +8.0 mV.
+
+The plan's tone of 3 cycles in 512 codes reads 80.1 dB at tt (`make modulator-3cycle`).
+The crossed corners (`make crossings`, outside CI) are in the design notes: every block
+works there, and ota1_gain reads 49.4 dB at fs and 125 C, a listed miss.
+
+Pending: the loop model and its rows, the logic bench, reset test and flow, and the planted
+faults of the model and the logic. The full list, with reasons, is signoff/pending, which CI
+prints.
 
 ## Layout
 
@@ -137,17 +149,33 @@ libraries and runs the RTL smoke test and the unit tests alone.
 
 ## Run time
 
-One clock of the whole modulator (about 1,100 MOS devices and the d_cosim controller)
-costs about 1.9 s of CPU at tt when it runs alone, after the decks raise ngspice's
-truncation tolerance for XSPICE devices back to 7 (design notes). The modulator run
-(636 clocks) then takes about 20 minutes and the calibration run (about 500 clocks, then
-a DC trim search of 2.5 minutes) about 19 minutes. Under a full sign-off run, with all
-eight cores busy, each took about 25 minutes.
+The whole-IP decks (modulator, calibration) run ngspice with KLU, no device bypass, reltol
+1e-4 and xtrtol 140 (benches/include/whole_ip_options.sp): bypass and reltol 1e-3 left a
+second harmonic of the simulator's own in the records (design notes, simulator settings).
+One clock of the whole IP (1,142 MOS devices and the d_cosim controller) then costs 2.1 s
+of CPU at tt: a run of 158 clocks took 337 s, 50 accepted time points a clock and 4.8 Newton
+iterations a point (run build/dev/cpu_base, beside three other runs on 8 cores). That is over
+the 1.0 s a clock aimed at; the attempts to cut it are in the design notes (cost of a clock).
 
-A whole `.ci/run` on a fresh clone with 8 cores took 58 minutes of wall time and
-315 CPU-minutes, which is over the 30-minute aim (CI allows 120). The six calibration
-runs and the three modulator runs set it; the comparator's 90 mismatch runs take another
-100 CPU-minutes.
+The CI run named under Results took 42 minutes of wall time on 8 cores and 218.6 CPU-minutes
+(216.7 user, 1.9 system, as `times` at the end of .ci/run prints them). By bench, from the
+start and end of each run's log (one thread a run, eight runs on eight cores):
+
+| Bench | Runs | CPU-minutes | Longest run (min) |
+|---|---|---|---|
+| calibration | 6 | 98.7 | 17.9 |
+| modulator | 3 | 63.4 | 23.5 |
+| comparator | 90 | 16.9 | 0.3 |
+| dac_trim (modulator configuration) | 24 | 12.8 | 1.0 |
+| dac_trim (dac_array configuration) | 24 | 13.9 | 1.1 |
+| noise | 6 | 7.1 | 1.7 |
+| ota1, ota2 | 12 | 2.7 | 0.6 |
+| unit tests, RTL, layout, faults, DRC, LVS | | about 3 | |
+
+This is over the 120 CPU-minutes that CI aims at, and the longest runs (modulator 23.5,
+calibration 17.9 minutes) are over the 15 minutes aimed at for one run. On a 2-core machine
+the same CI needs at least 109 minutes (218.6 CPU-minutes over two cores), inside CI's 120
+but with no room for the model. The calibration and modulator runs set it.
 
 ## Documents
 
