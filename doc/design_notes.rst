@@ -668,8 +668,12 @@ Cost of a clock
    clocks took 337 s (2.1 s a clock, 50 accepted points a clock, 4.8
    iterations a point, run build/dev/cpu_base), and 413 s with Gear
    integration in place of the trapezoidal rule, which rejected twice as
-   many time points (run build/dev/cpu_gear), so Gear was left out. Half the
-   devices are static in conversion (the trim ladders and switches of the eight
+   many time points (run build/dev/cpu_gear), so Gear was left out. The
+   whole tt record at reltol 3e-4 with xtrtol 47, which keeps the same step
+   control, read 81.7 dB against 80.5 dB, with 50 accepted points a clock
+   and 5.0 iterations a point, as many as at reltol 1e-4 (run
+   build/dev/rel3, beside a CI run), so a looser reltol saves nothing here
+   and reltol stays at 1e-4. Half the devices are static in conversion (the trim ladders and switches of the eight
    cells, the return's logic and the bias), and without bypass each one is
    evaluated at every iteration.
 
