@@ -173,9 +173,12 @@ start and end of each run's log (one thread a run, eight runs on eight cores):
 | unit tests, RTL, layout, faults, DRC, LVS | | about 3 | |
 
 This is over the 120 CPU-minutes that CI aims at, and the longest runs (modulator 23.5,
-calibration 17.9 minutes) are over the 15 minutes aimed at for one run. On a 2-core machine
-the same CI needs at least 109 minutes (218.6 CPU-minutes over two cores), inside CI's 120
-but with no room for the model. The calibration and modulator runs set it.
+calibration 17.9 minutes) are over the 15 minutes aimed at for one run. The same CI on
+commit 5a84e01, alone on the same machine, took 44 minutes and 235.5 CPU-minutes (233.5
+user, 2.0 system; calibration 110.4, modulator 61.7, comparator 19.9), so one run of the
+same work varies by about 8 % here. On a 2-core machine that is 109 to 118 minutes, at
+the edge of CI's 120 and with no room for the model. The calibration and modulator runs
+set it.
 
 ## Documents
 
