@@ -64,7 +64,8 @@ modulator-3cycle: setup cosim
 
 # crossed corners, outside CI: each block's shortest bench once (two mismatch samples, the fewest
 # that signoff takes, where a row has samples), the modulator at both RC ends
-CROSSINGS       := ss_cold_low_rc,ff_hot_high_rc,sf,fs
+RC_ENDS         := ss_cold_low_rc,ff_hot_high_rc
+CROSSINGS       := $(RC_ENDS),sf,fs
 CROSSING_BLOCKS := ota1 ota2 comparator noise dac_trim
 JOBS            ?= 4
 crossings: setup cosim
@@ -72,7 +73,7 @@ crossings: setup cosim
 	status=0; \
 	signoff sim benches/crossings.toml $(CROSSING_BLOCKS) --corner $(CROSSINGS) --samples 2 -j $(JOBS) \
 	  --out build/crossings/blocks > build/crossings/blocks.log 2>&1 || status=1; \
-	signoff sim benches/crossings.toml modulator --corner ss_cold_low_rc,ff_hot_high_rc -j 2 \
+	signoff sim benches/crossings.toml modulator --corner $(RC_ENDS) -j 2 \
 	  --out build/crossings/modulator > build/crossings/modulator.log 2>&1 || status=1; \
 	cat build/crossings/blocks.log build/crossings/modulator.log; exit $$status
 
