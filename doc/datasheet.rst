@@ -25,7 +25,7 @@ Operating conditions
    * - Temperature
      - -40 to 125 C
    * - Clock
-     - 20 MHz, duty 50 +-2 % (the duty sets the loop delay)
+     - 20 MHz, duty 50 +-2 % (the duty sets the loop delay), edges of 1 ns in the benches
    * - Reference current
      - 10 uA into iref, from a bandgap voltage over a res_high_po resistor
    * - Full scale

@@ -611,7 +611,8 @@ Swing over budget at ff_hot
 
 Simulator settings
    The whole-IP benches include ``benches/include/whole_ip_options.sp``:
-   KLU, no bypass, reltol 1e-4 and xtrtol 140. ngspice scales its time steps
+   KLU, no bypass, reltol 1e-4, xtrtol 140 and, since the entry on step
+   regrowth below, chgtol 1e-12. ngspice scales its time steps
    with trtol times reltol, while Newton stops at reltol, so a tight reltol
    with a raised trtol keeps the accuracy at a fraction of the cost. The tt
    record of the first-cut circuit (637 clocks, 64 settling codes) under
@@ -676,6 +677,67 @@ Cost of a clock
    and reltol stays at 1e-4. Half the devices are static in conversion (the trim ladders and switches of the eight
    cells, the return's logic and the bias), and without bypass each one is
    evaluated at every iteration.
+
+Step regrowth after the clock corners
+   The time points of the tt record fall in a regular pattern: about six in
+   the 0.2 ns ramp of each clock edge, then eleven more while the step doubles
+   back to the 5 ns limit (record of run build/dev/opts/full_chg12). ngspice
+   restarts at first order with a tenth of the last step after every corner
+   of a pulse source, so most points of a clock are spent in regrowing the
+   step and not on the circuit's own edges. Two changes cut that regrowth.
+   A chgtol of 1e-12 in place of 1e-14 lets the step grow on the digital
+   nodes of a few fF, and the bench's clock now has 1 ns edges, which the
+   clock buffer sharpens. The same tt deck cut to 124 clocks (30 codes):
+
+   ====================================  ======  ==========  ========
+   Settings                              Points  Iterations  Rejected
+   ====================================  ======  ==========  ========
+   chgtol 1e-14, 0.2 ns edges (before)   6928    33249       687
+   chgtol 1e-13                          5334    28011       361
+   chgtol 1e-12                          4554    25568       17
+   chgtol 1e-11                          4121    24393       3
+   chgtol 1e-12, 0.5 ns edges            3951    23550       21
+   chgtol 1e-12, 0.75 ns edges           3727    21193       13
+   chgtol 1e-12, 1 ns edges (chosen)     3590    18709       4
+   chgtol 1e-12, 1.25 ns edges           3480    18974       2
+   chgtol 1e-12, 1.5 ns edges            4455    44310       232
+   chgtol 1e-12, 2 ns edges              4153    42049       185
+   ====================================  ======  ==========  ========
+
+   With edges of 1.5 ns or more the step inside the ramp grows past the
+   buffer's own switching, Newton fails and points are rejected, so the edge
+   stays at 1 ns, clear of that cliff. The same 124 clocks at ss_cold took
+   23046 iterations against 25398 with 0.2 ns edges, and at ff_hot 18772
+   against 25898 (runs build/dev/opts/ss_cold_r1, ff_hot_r1 and the r0.2
+   pair). Whole tt records, sinc3 SNDR in dB:
+
+   ====================================  =======  ========
+   Settings                              1 cycle  3 cycles
+   ====================================  =======  ========
+   chgtol 1e-14, 0.2 ns edges (before)   80.5     80.1
+   chgtol 1e-12                          83.2     78.9
+   chgtol 1e-11                          78.8     79.2
+   chgtol 1e-12, 1 ns edges (chosen)     82.7     81.5
+   ====================================  =======  ========
+
+   The records are chaotic and one figure scatters by a dB or two between
+   settings. chgtol 1e-12 read 2.7 dB above the earlier record at one cycle
+   and 1.2 dB under it at three, 0.75 dB above on the mean of the two. chgtol
+   1e-11 read lower in both and saved nothing more over a whole record
+   (1043 s against 1058 s), so 1e-12 was taken. A step limit of 10 ns (5 %
+   fewer iterations), xmu 0.45 (5 %), a looser abstol or vntol (under 3 %)
+   and itl4 of 30 (slower) were left out. Denormal numbers are not the cost:
+   the deck with the processor flushing them to zero, as a diagnostic, took
+   5 % less time. A diagnostic copy without the trim legs and their switches
+   (432 of the 1,142 MOS) took 127 s against 205 s beside the same load, so
+   the static trim costs about as much as its share of the devices.
+
+   The whole tt record now takes 153 iterations and 28 points a clock,
+   against about 268 and 50 before. Its 618 clocks took 925 s, 1.5 s a
+   clock, with six other runs on the 8 cores (run build/dev/opts/full_r1_c1),
+   where an iteration took 9.8 ms against 6.3 ms beside two, because the runs
+   share the memory bandwidth. A calibration run at tt took 10 minutes
+   against 18 before (run build/dev/cal_new_tt, 0.36 and 0.69 LSB).
 
 Start-up clocks
    The bench settled 64 codes before its record, while the sinc3 filter

@@ -7,7 +7,9 @@ Cdecouple vdd 0 200p
 Xiref iref vdd 0 iref_source
 
 * CLOCK AND RESET
-Vclk clk_src 0 pulse(0 {vdd} {tedge} 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
+* Edges of 1 ns, which the clock buffer sharpens. With 0.2 ns edges a clock took a third more
+* Newton iterations, most of them in regrowing the step after each corner of the source.
+Vclk clk_src 0 pulse(0 {vdd} {tedge} 1n 1n {tclk/2 - 1n} {tclk})
 Rclk clk_src clk 50
 Vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease + 0.2n} {vdd})
 Rrst rst_src rst_n 1k
