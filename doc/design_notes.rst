@@ -724,7 +724,36 @@ Step regrowth after the clock corners
    settings. chgtol 1e-12 read 2.7 dB above the earlier record at one cycle
    and 1.2 dB under it at three, 0.75 dB above on the mean of the two. chgtol
    1e-11 read lower in both and saved nothing more over a whole record
-   (1043 s against 1058 s), so 1e-12 was taken. A step limit of 10 ns (5 %
+   (1043 s against 1058 s), so 1e-12 was taken.
+
+   At ss_cold the one-cycle record fell from 81.4 to 76.4 dB. The same record
+   under each setting, with the second and third harmonics fitted on the
+   filtered codes and the residual without them (runs build/dev/opts/sc_*):
+
+   ====================================  =====  ======  ======  ========
+   Settings                              SNDR   H2      H3      Residual
+                                         (dB)   (dBc)   (dBc)   (dB)
+   ====================================  =====  ======  ======  ========
+   chgtol 1e-14, 0.2 ns edges (before)   81.4   -91.7   -86.2   84.5
+   chgtol 1e-12, 0.2 ns edges            73.4   -74.0   -78.3   74.6
+   chgtol 1e-12, 0.5 ns edges            76.1   -92.9   -83.4   76.7
+   chgtol 1e-14, 1 ns edges              76.9   -90.7   -81.0   78.5
+   chgtol 1e-13, 1 ns edges              76.8   -85.0   -80.8   78.3
+   chgtol 1e-12, 1 ns edges (chosen)     76.4   -84.9   -77.7   79.5
+   ====================================  =====  ======  ======  ========
+
+   With 1 ns edges the record is the same within 0.5 dB whatever the chgtol,
+   while with 0.2 ns edges chgtol 1e-12 raised an even harmonic of the
+   simulator's own to -74 dBc, so the sharp edges and the loose chgtol do not
+   go together. The change with the edge alone (76.9 against 81.4 dB) is as
+   large as the scatter of an ideal loop's record with the tone's phase (3 to
+   5 dB), and the same ss_cold deck with 3 cycles in 512 codes read 80.7 dB.
+   Single records cannot tell a draw of the chaotic loop from a real loss of
+   a few dB with the slower edge, so the datasheet gives the bench's 1 ns
+   edges as a condition, and the ss_cold figure keeps 4.4 dB over the 72 dB
+   aimed at. The third harmonic near -80 dBc at ss_cold in every record with
+   slower edges fits the input switches' low overdrive there (entry on the
+   input switch at ss_cold). A step limit of 10 ns (5 %
    fewer iterations), xmu 0.45 (5 %), a looser abstol or vntol (under 3 %)
    and itl4 of 30 (slower) were left out. Denormal numbers are not the cost:
    the deck with the processor flushing them to zero, as a diagnostic, took
