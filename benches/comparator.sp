@@ -54,21 +54,25 @@ let wave[4] = 7n
 let nulls = vector(2)
 
 * Vectors made before the first analysis stay visible in every later plot.
-foreach name threshold null_step estimate grid_origin first_start first_low forced forced_bit low high span shifts searching low_start high_start trial vsup vlow vhigh qforce qtrial bit_force bit target vmid delay
+foreach name threshold null_step estimate guess step first_low second_offset forced forced_bit low high has_low has_high next trial vsup vlow vhigh qforce qtrial bit_force bit target vmid delay
   let $name = 0
 end
 
-* BISECTIONS
+* SEARCHES
 * Each threshold is searched twice, once after a decision below it and once after a decision above,
 * because the history of v2 moves the string sinks' gate line. The offset is the middle of the two.
-* The first search spans 128 steps of the grid around the null of the preamplifier, taken from two
-* operating points, and the second 32 steps around the first result. A bound that never moves
-* shifts the window outwards and the search runs again.
+* Trials sit on a grid of 0.156 mV counted from the threshold. A search tries its guess, steps away
+* in doubling steps until a trial decides the other way, and bisects what lies between.
+* The first search starts at the preamplifier's null, taken from two operating points, and the
+* second at the first result.
 foreach comp 3 6
   if $comp = 3
     let threshold = 0
+    let second_offset = 0
   else
     let threshold = 0.408
+    * The outer threshold sits 8 to 13 steps higher after a decision above it.
+    let second_offset = 10
   end
 
   * preamplifier null
@@ -93,118 +97,114 @@ foreach comp 3 6
   alter @vn[pwl] = wave
   op
   let nulls[1] = v(xquant.xcomp{$comp}.prp) - v(xquant.xcomp{$comp}.prn)
-  let estimate = threshold - null_step * nulls[0] / (nulls[1] - nulls[0])
-  let grid_origin = threshold - 256 * grid
-  let first_start = grid_origin + grid * (floor((estimate - grid_origin) / grid) - 64)
+  let estimate = -null_step * nulls[0] / (nulls[1] - nulls[0])
 
   foreach side -1 1
     let forced = 0.1 * $side
     let forced_bit = ($side + 1) / 2
     if $side < 0
-      let low = first_start
-      let span = 128 * grid
+      let guess = floor(estimate / grid + 0.5)
+      let step = 4
     else
-      let low = first_low - 16 * grid
-      let span = 32 * grid
+      let guess = first_low + second_offset
+      let step = 1
     end
-    let high = low + span
-    let shifts = 0
-    let searching = 1
-    while searching > 0
-      let low_start = low
-      let high_start = high
-      while high - low > 1.5 * grid
-        let trial = (low + high) / 2
-
-        * forcing level, then the trial level
-        let wave[1] = vcm + (threshold + forced) / 2
-        let wave[3] = wave[1]
-        let wave[5] = vcm + trial / 2
-        alter @vp[pwl] = wave
-        let wave[1] = vcm - (threshold + forced) / 2
-        let wave[3] = wave[1]
-        let wave[5] = vcm - trial / 2
-        alter @vn[pwl] = wave
-        tran 0.2n 56n 0 5n
-        let vsup = v(vdd)[0]
-        let vlow = 0.1 * vsup
-        let vhigh = 0.9 * vsup
-
-        * decisions
-        let qforce = -1
-        let qtrial = -1
-        meas tran qforce find v(q$comp) at=25n > /dev/null
-        meas tran qtrial find v(q$comp) at=56n > /dev/null
-        let bit_force = -1
-        let bit = -1
-        if qforce < vlow
-          let bit_force = 0
-        end
-        if qforce > vhigh
-          let bit_force = 1
-        end
-        if qtrial < vlow
-          let bit = 0
-        end
-        if qtrial > vhigh
-          let bit = 1
-        end
-        if bit_force <> forced_bit
-          echo "error: comparator $comp missed the forced decision"
-          quit 1
-        end
-        if bit < 0
-          echo "error: comparator $comp unresolved 5 ns after the edge"
-          quit 1
-        end
-        if bit = 1
-          let high = trial
-        else
-          let low = trial
-        end
-
-        * delay of a changed decision
-        if bit <> forced_bit
-          if bit = 1
-            let target = vhigh
-          else
-            let target = vlow
-          end
-          let vmid = 0.5 * vsup
-          let delay = -1
-          meas tran delay trig v(ck) val=$&vmid rise=2 targ v(q$comp) val=$&target cross=1 td=45n > /dev/null
-          if delay < 0
-            echo "error: comparator $comp delay not measured"
-            quit 1
-          end
-          if delay > delay_worst
-            let delay_worst = delay
-          end
-        end
+    let has_low = 0
+    let has_high = 0
+    while (has_low = 0) | (has_high = 0) | (high - low > 1)
+      * next trial
+      if (has_low = 0) & (has_high = 0)
+        let next = guess
       end
-
-      * a bound that never moved
-      let searching = 0
-      if low = low_start
-        let high = low_start
-        let low = low_start - span
-        let searching = 1
+      if (has_low = 0) & (has_high = 1)
+        let next = high - step
+        let step = 2 * step
       end
-      if high = high_start
-        let low = high_start
-        let high = high_start + span
-        let searching = 1
+      if (has_low = 1) & (has_high = 0)
+        let next = low + step
+        let step = 2 * step
       end
-      let shifts = shifts + searching
-      if shifts > 6
-        echo "error: comparator $comp threshold far outside the search window"
+      if (has_low = 1) & (has_high = 1)
+        let next = floor((low + high) / 2)
+      end
+      if abs(next - guess) > 512
+        echo "error: comparator $comp threshold more than 80 mV from its guess"
         quit 1
+      end
+      let trial = threshold + next * grid
+
+      * forcing level, then the trial level
+      let wave[1] = vcm + (threshold + forced) / 2
+      let wave[3] = wave[1]
+      let wave[5] = vcm + trial / 2
+      alter @vp[pwl] = wave
+      let wave[1] = vcm - (threshold + forced) / 2
+      let wave[3] = wave[1]
+      let wave[5] = vcm - trial / 2
+      alter @vn[pwl] = wave
+      tran 0.2n 56n 0 5n
+      let vsup = v(vdd)[0]
+      let vlow = 0.1 * vsup
+      let vhigh = 0.9 * vsup
+
+      * decisions
+      let qforce = -1
+      let qtrial = -1
+      meas tran qforce find v(q$comp) at=25n > /dev/null
+      meas tran qtrial find v(q$comp) at=56n > /dev/null
+      let bit_force = -1
+      let bit = -1
+      if qforce < vlow
+        let bit_force = 0
+      end
+      if qforce > vhigh
+        let bit_force = 1
+      end
+      if qtrial < vlow
+        let bit = 0
+      end
+      if qtrial > vhigh
+        let bit = 1
+      end
+      if bit_force <> forced_bit
+        echo "error: comparator $comp missed the forced decision"
+        quit 1
+      end
+      if bit < 0
+        echo "error: comparator $comp unresolved 5 ns after the edge"
+        quit 1
+      end
+      if bit = 1
+        let high = next
+        let has_high = 1
+      else
+        let low = next
+        let has_low = 1
+      end
+
+      * delay of a changed decision
+      if bit <> forced_bit
+        if bit = 1
+          let target = vhigh
+        else
+          let target = vlow
+        end
+        let vmid = 0.5 * vsup
+        let delay = -1
+        meas tran delay trig v(ck) val=$&vmid rise=2 targ v(q$comp) val=$&target cross=1 td=45n > /dev/null
+        if delay < 0
+          echo "error: comparator $comp delay not measured"
+          quit 1
+        end
+        if delay > delay_worst
+          let delay_worst = delay
+        end
       end
     end
     if $side < 0
       let first_low = low
     end
-    let center[index] = (low + high) / 2 - threshold
+    let center[index] = (low + 0.5) * grid
     let index = index + 1
   end
 end
