@@ -86,26 +86,40 @@ def steer(pair, vdd, on):
 
 
 def search(pair, vdd, codes, extra):
-    """Bisection of both cells of a pair for the highest code that sinks no more than the reference,
-    then the listed codes and each cell's own extra codes."""
+    """The listed codes for both cells of a pair, then a bisection of each for the highest code that
+    sinks no more than the reference, then each cell's own extra codes."""
     cells = [(side, cell) for side, cell in zip("pn", pair) if cell is not None]
     lines = [f"* CELLS {' AND '.join(str(cell) for _, cell in cells)}"] + steer(pair, vdd, True)
+    for code in codes:
+        for side, _ in cells:
+            lines.append(f"let code_{side} = {code}")
+        lines += measure(pair, vdd)
+        lines += [f"let swept_{side}_{code} = current_{side}" for side, _ in cells]
+
+    # The second step of the bisection always lands on a quarter of the range, so it is taken from the
+    # listed codes when both quarters are among them.
+    quarters = (MID_CODE // 2, MID_CODE + MID_CODE // 2)
+    reuse = all(code in codes for code in quarters)
     for side, _ in cells:
         lines += [f"let low_{side} = 0", f"let high_{side} = {TOP_CODE + 1}"]
     lines += ["let step = 0", f"while step < {BITS}"]
     for side, _ in cells:
         lines.append(f"let code_{side} = floor((low_{side} + high_{side}) / 2)")
+    if reuse:
+        lines.append("if step = 1")
+        for side, _ in cells:
+            for code in quarters:
+                lines += [f"if code_{side} = {code}", f"let current_{side} = swept_{side}_{code}", "end"]
+        lines.append("else")
     lines += measure(pair, vdd)
+    if reuse:
+        lines.append("end")
     for side, _ in cells:
         lines += [f"if current_{side} <= reference", f"let low_{side} = code_{side}", "else",
                   f"let high_{side} = code_{side}", "end"]
     lines += ["let step = step + 1", "end"]
     for side, cell in cells:
         lines += [f"let result = low_{side}", f'echo "result {cell}" >> {POINTS}', f"print result >> {POINTS}"]
-    for code in codes:
-        for side, _ in cells:
-            lines.append(f"let code_{side} = {code}")
-        lines += measure(pair, vdd)
     for index in range(max((len(extra.get(cell, ())) for _, cell in cells), default=0)):
         for side, cell in cells:
             own = extra.get(cell, ())
@@ -126,7 +140,9 @@ def deck(header, netlist, root, vdd, pairs=PAIRS, codes=SWEEP_CODES, extra=None,
         f".include {netlist}",
         f".include {root}/cells/dac.spice",
         f".include {root}/benches/include/iref_source.sp",
-        ".option reltol=1e-6 klu",
+        "* Many points need 100 to 300 Newton iterations from the start at ss and -40 C, and gmin stepping",
+        "* after the default 100 costs about 240 more, so 400 direct iterations are allowed.",
+        ".option reltol=1e-6 klu itl1=400",
         "Vdd vdd 0 {vdd}",
         "Xiref iref vdd 0 iref_source",
         "Xbias iref vcm ib1 ib2 ib3 vbn vbl vbc vsh vbp vbpc 0 vdd 0 bias",

@@ -133,3 +133,18 @@ def test_search_at_the_edge_of_the_range_fails():
     points = {(0, code): current for code, current in currents.items()}
     with pytest.raises(dac_trim.TrimError):
         dac_trim.cell_figures(points, currents[127] + LSB, 0, 127)
+
+
+# DECK
+def test_second_bisection_step_reads_the_swept_quarters():
+    text = "\n".join(dac_trim.search((0, 1), 1.8, dac_trim.SWEEP_CODES, {}))
+    for side in "pn":
+        for code in (32, 96):
+            assert f"let current_{side} = swept_{side}_{code}" in text
+    assert text.count("\nop\n") == len(dac_trim.SWEEP_CODES) + 1
+
+
+def test_bisection_measures_every_step_without_both_quarters():
+    text = "\n".join(dac_trim.search((0, 1), 1.8, (0, 32, dac_trim.TOP_CODE), {}))
+    assert "swept_p_96" not in text and "if step = 1" not in text
+    assert text.count("\nop\n") == 4
