@@ -757,3 +757,132 @@ Failures met at the crossings and mended:
   passives: its operating point put ota1 at a rail (v1 at -1.63 V), a false
   solution of the bench's DC servo loop. The same deck with a nodeset at the
   centre read 26.7 uV, and the bench now carries that nodeset.
+
+Bench run time
+--------------
+
+The comparator and dac_trim benches took about 45 of the 230 CPU-minutes of
+a CI run. Both now simulate less for the same figures, to within the
+convergence noise described in the last entry. Unless said
+otherwise, a CPU figure below is the user and system time of ``signoff sim``
+(ngspice, Python and signoff together) divided by the samples, with the old
+and the new bench run side by side on one core each so that both saw the same
+load. All runs are on the schematic, with the extracted DAC array where the
+bench holds it.
+
+Comparator searches in fixed windows
+   Every sample ran 24 transients of 56 ns, because each of the four searches
+   bisected a fixed window: 128 grid steps around the preamplifier's null,
+   then 32 around the first result. Over the 90 samples of the row (run
+   build/dev/cmp/row_base) the first result lay 6.3 grid steps (1.0 mV) from
+   the null in standard deviation and 16 steps at most. The second search of
+   the middle comparator ended within two steps of the first, and that of the
+   outer comparator 8 to 13 steps higher.
+
+   Each search now tries a guess, steps away from it in doubling steps until
+   a trial decides the other way, and bisects between the last two trials.
+   The first search starts at the null with a step of 4, the second at the
+   first result (10 steps higher for the outer comparator) with a step of 1.
+   Trials stay on the same grid, now counted as integers from the threshold.
+   Both bounds of every result are simulated trials. In the old search a
+   bound could be a window edge, and a threshold in the edge step of a window
+   could shift the window down and up again until the run stopped.
+
+   ==========================  ==============  ======================
+   Run (schematic)             Transients      CPU
+                               old, new        old, new
+   ==========================  ==============  ======================
+   tt, 4 samples               96, 60          10.1, 7.2 s a sample
+   ss_cold, 4 samples          96, 66          11.9, 9.6 s a sample
+   whole row, 3 x 30 samples   2160, 1424      14.8, 10.6 CPU-min
+   ==========================  ==============  ======================
+
+   Runs build/cpu/cmp_old_* and cmp_new_* (4 samples) and
+   build/cpu/cmp_row_old1 and cmp_row_new1 (row). Alone on a loaded machine
+   the new row took 13.9 CPU-minutes (run build/cpu/cmp_row_new, two jobs).
+
+   offset_mv, outer_offset_mv and both hysteresis figures are unchanged in all
+   90 samples. delay_ns moved in 7 of the 90, up by 0.9 to 17.6 ps, because it
+   is the slowest changed decision among the trials that a search happens to
+   run, and the delay is not monotonic near the threshold (ss_cold sample 13:
+   1.341 ns two steps above the outer threshold, 1.283 ns one step above). The
+   worst delay of each corner is unchanged (1.0947, 1.8081 and 0.7877 ns).
+
+   Cheaper transients were measured on the two trials either side of the
+   middle threshold (tt, sample 1) and not kept. trtol of 14 or reltol of
+   2e-3 cut the transient iterations by 12 to 14 % but moved the delay from 0.904
+   to 0.925 ns, gear integration flipped one decision, and a 10 ns step limit
+   saved 0.6 %. Nodesets on the latch nodes raised the operating point from
+   47 to 58 iterations.
+
+dac_trim operating points in gmin stepping
+   Every operating point of a dac_trim run starts from the kit's guess, and
+   those that need more than 100 Newton iterations fall back to gmin stepping,
+   which costs about 240 more. In sample 1 that was 10 of 45 points at tt, 23
+   at ss_cold and none at ff_hot. The hard nodes are the array drains, between
+   the long array devices and the cascodes, and the trim dump rail. At
+   ss_cold, with the filter bypass closed, nodesets on the eight array drains
+   alone took eight of the first nine points under 100 iterations, and
+   nodesets from the reference point on 47 nodes (array drains, cascode
+   drains, dump rail and bias lines) brought every point to 27 to 36
+   iterations.
+
+   The bench now works as follows:
+
+   - Newton may take 400 iterations before gmin stepping. No point needed
+     gmin stepping in the 12 samples below.
+   - The four swept codes come before the bisection, whose second step always
+     lands on code 32 or 96 and is taken from them. A run holds 41 points
+     instead of 45, and each point is bit for bit the same as in the old order
+     (tt and ss_cold, sample 1).
+   - A nodeset starts the eight array drains and the dump rail at 0.55 V. They
+     sit at 0.49 to 0.65 V over the three corners. Every nodeset adds 5 to 10
+     million instructions to each point (callgrind, tt), so no other node is
+     set.
+
+   =========================  ===========  ===========  ===========
+   Newton iterations of a     tt           ss_cold      ff_hot
+   run, sample 1
+   =========================  ===========  ===========  ===========
+   old bench                  4228         11272        1540
+   400 direct iterations      3280         5200         not run
+   and 41 points              2995         4710         1422
+   and the starting nodeset   1226         2369         1148
+   =========================  ===========  ===========  ===========
+
+   The iterations come from runs in build/dev/trim. Side by side over 4
+   samples (runs build/cpu/trim_old2_* and trim_new2_*) a sample took 28.9
+   against 19.6 s at tt, 62.4 against 27.3 s at ss_cold and 19.2 against
+   18.4 s at ff_hot. About 3 s of a sample is the parse of the kit's models
+   and 4 s is spent outside ngspice, so ff_hot gains little. For the 48 samples of a CI run (two configurations, 8 samples at
+   each of three corners) that is about 17 CPU-minutes instead of 30.
+
+   Two other starts were measured in build/dev/trim and not kept. Nodesets
+   from the reference point need a second ngspice process, because a nodeset
+   cannot be set from the control language, and with 47 of them a point cost
+   as much CPU as a point without, so tt took 27.5 s against 21.8 s.
+   Initial conditions on all 912 MOS devices from the reference point, set
+   with ``alter``, gave 2678 iterations at tt against 3280 but 7398 at ss_cold
+   against 5200.
+
+dac_trim figures not reproducible to their last digits
+   The new bench prints the same best codes and reference_ua as the old one in
+   all 12 samples above, and lsb_pct and range_pct within two units of the
+   sixth digit. spread_pct moved by up to 2.6e-5 % (ss_cold sample 3), dnl_lsb
+   by up to 0.0009 LSB and fit_lsb by up to 0.0005 LSB. These digits are
+   noise of the convergence, so no change of the convergence path could keep
+   them:
+
+   - At ss and -40 C the DAC gate line vbn, behind its 1e10 ohm filter, is
+     left 14 to 84 nV above vbl by each point (sample 1), which moves both
+     cells of that point by 2 to 8 pA. With the filter's bypass closed, the
+     deck with 100 and with 400 direct iterations agreed within 1 fA there.
+   - At tt the cell currents of two paths still differ by up to 2 pA, about
+     the 1e-6 reltol of a 14 uA cell.
+   - At tt the old deck printed spread_pct 0.0250545, and 0.0250589 when a
+     ``rusage`` report was only added after each of its points.
+
+   Read the bench's spread, DNL and fit figures to about 3e-5 %, 0.001 LSB
+   and 0.0005 LSB. The bypass stays open in the bench, because closing it
+   raised the iterations at tt (77 from the start against 26) and the row
+   reads a spread of 0.02 to 0.03 % against its 0.08 %.
