@@ -44,16 +44,16 @@ Performance
      - Value
      - Conditions (bench)
    * - sinc3 SNDR, -3 dBFS, 1 cycle in 512 codes, calibration off
-     - 80.5 dB at tt, 81.4 dB at ss_cold, 84.2 dB at ff_hot
+     - 82.7 dB at tt, 76.4 dB at ss_cold, 82.9 dB at ff_hot
      - modulator
    * - sinc3 SNDR, -3 dBFS, 3 cycles in 512 codes
-     - 80.1 dB at tt
-     - modulator (``make modulator-3cycle``)
+     - 81.5 dB at tt
+     - modulator with 3 cycles, the CI commit's deck (run build/dev/opts/full_r1_c3)
    * - Supply power while converting
      - 4.67 mW at tt
      - modulator
    * - Peak swing of v1 and v2 from vcm, a side
-     - 0.12 and 0.25 V at tt; 0.21 and 0.34 V at ff_hot
+     - 0.13 and 0.26 V at tt; 0.27 and 0.34 V at ff_hot
      - modulator
    * - ota1 DC gain, UGF, phase margin, CM loop phase margin (worst)
      - 52.4 dB, 116.0 MHz, 64.6 deg, 59.6 deg
@@ -72,15 +72,15 @@ Performance
      - 0.030 % (ff_hot) and 0.29 % (ss_cold), worst of 8 samples
      - dac_trim, extracted array
    * - Worst DNL of the trim
-     - 0.40 LSB (ss_cold, 8 samples)
+     - 0.41 LSB (ss_cold, 8 samples)
      - dac_trim
    * - Calibration: distance of cells 0 and 6 after calibration, in
        current, over the mean trim step
-     - 0.76 LSB worst (ff_hot); 0.57 and 0.31 at tt; 0.38 and 0.70 at
-       ss_cold; 0.76 and 0.01 at ff_hot
+     - 0.69 LSB worst (tt); 0.36 and 0.69 at tt; 0.38 and 0.35 at
+       ss_cold; 0.22 and 0.05 at ff_hot
      - calibration, 2 samples a corner
    * - SAR code less the DC best code (common offset of the trim path)
-     - -2 to +19 LSB
+     - -3 to +19 LSB
      - calibration
 
 Calibration
@@ -109,7 +109,7 @@ conversion starts after the 72 start-up clocks.
        leg, bits 3 to 0 an M-2M ladder; every leg always conducts, steered
        between the cell's source node and a dump rail
    * - Trim range and step
-     - 6.1 to 6.9 % of the unit in 127 steps of 0.048 to 0.054 % (dac_trim,
+     - 6.1 to 6.9 % of the unit in 127 steps of 0.048 to 0.055 % (dac_trim,
        ss_cold to ff_hot)
    * - Interval, reset, start-up
      - 20, 4 and 72 clocks (RTL parameters)

@@ -284,8 +284,10 @@ Operating points slow at ss and -40 C
    Every operating point of the trim deck needs gmin stepping at ss_cold, about
    300 iterations against 40 at tt, and a continued DC sweep needs it as well.
    The same deck converges directly at ss and 27 C or at tt and -40 C, and a
-   reltol of 1e-5 or tighter made it fail outright. The cause is not found. A
-   dac_trim run takes about 50 s of CPU at ss_cold against 17 s at tt.
+   reltol of 1e-5 or tighter made it fail outright. A dac_trim run took about
+   50 s of CPU at ss_cold against 17 s at tt. The hard nodes were later found
+   to be the array drains and the trim dump rail, and the bench now starts
+   them near their solution (bench run time, below).
 
 Six digits from echo
    ``echo $&vector`` prints six significant digits, 0.1 nA on a 14 uA cell or
@@ -808,26 +810,26 @@ takes. The modulator bench runs at the two RC ends. Figures from runs
 build/crossings/blocks and build/crossings/modulator (schematic, with the
 extracted DAC array), worst over the temperatures:
 
-===============================  =======  =======  =======  =======
-Figure                           ss, low  ff, high sf       fs
-                                 RC       RC
-===============================  =======  =======  =======  =======
-ota1 gain (dB), row 50           57.65    52.45    58.07    49.39
-ota1 UGF (MHz), row 60           113.4    164.0    144.4    114.7
-ota1 phase margin (deg), row 55  66.0     76.3     73.3     69.4
-ota2 UGF (MHz), row 100          125.0    121.5    129.5    115.2
-ota2 phase margin (deg), row 45  59.0     66.4     63.5     61.7
-ota2 CM margin (deg), row 45     51.3     63.9     61.1     57.0
-noise (uV), row 35               26.5     32.3     29.2     30.1
-comparator sigma, middle (mV)    1.10     1.05     1.22     1.05
-comparator sigma, outer (mV)     4.59     3.59     4.36     4.14
-comparator delay (ns)            1.38     0.92     1.03     0.92
-dac_match (%), row 0.08          0.023    0.025    0.028    0.030
-worst DNL of the trim (LSB)      0.38     0.31     0.26     0.34
-sinc3 SNDR (dB), row 70          83.0     73.5
-peak v1, v2 (V a side)           0.25,    0.10,
-                                 0.35     0.23
-===============================  =======  =======  =======  =======
+===============================  ========  ========  ========  ========
+Figure                           ss, low   ff, high  sf        fs
+                                 RC        RC
+===============================  ========  ========  ========  ========
+ota1 gain (dB), row 50           57.65     52.45     58.07     49.39
+ota1 UGF (MHz), row 60           113.4     164.0     144.4     114.7
+ota1 phase margin (deg), row 55  66.0      76.3      73.3      69.4
+ota2 UGF (MHz), row 100          125.0     121.5     129.5     115.2
+ota2 phase margin (deg), row 45  59.0      66.4      63.5      61.7
+ota2 CM margin (deg), row 45     51.3      63.9      61.1      57.0
+noise (uV), row 35               26.5      32.3      29.2      30.1
+comparator sigma, middle (mV)    1.10      1.05      1.22      1.05
+comparator sigma, outer (mV)     4.59      3.59      4.36      4.14
+comparator delay (ns)            1.38      0.92      1.03      0.92
+dac_match (%), row 0.08          0.023     0.025     0.028     0.030
+worst DNL of the trim (LSB)      0.38      0.31      0.26      0.34
+sinc3 SNDR (dB), row 70          83.0      73.5
+peak v1, v2 (V a side)           0.25,     0.10,
+                                 0.35      0.23
+===============================  ========  ========  ========  ========
 
 The comparator figures are sigmas of two samples, so they show only that the
 quantizer works there; the offset rows themselves take 30. At ff with high

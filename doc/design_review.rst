@@ -162,7 +162,11 @@ each fault.
      - high
      - A 20-clock calibration interval, fewer start-up clocks, dac_trim and
        each DC search as one ngspice process, and a cost a clock measured and
-       cut (design notes, cost of a clock).
+       cut: chgtol 1e-12 and 1 ns clock edges, 43 % fewer Newton iterations a
+       clock (design notes, cost of a clock and step regrowth after the clock
+       corners); shorter comparator searches and dac_trim operating points
+       that start near their solution (design notes, bench run time). CI took
+       148.3 CPU-minutes, within 150 but over the 120 aimed at.
      - The CPU-minutes by bench and the whole CI time in the README.
    * - Crossed corners leave the analysed RC range: RC 0.73 at ss, -40 C with
        low passives and 1.33 at ff, 125 C with high passives, against 0.8 to

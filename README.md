@@ -61,17 +61,16 @@ scaled together by 0.85, so the thresholds sit at 0, +-0.136, +-0.272 and +-0.40
 
 ## Results
 
-Every figure below is from one `.ci/run` on a fresh clone of the commit that added the
-calibration's early steering (CI run of 20 December 2026, folder build/signoff/ of that
-clone), the worst over the corners, temperatures and samples that the row names. The corners
+Every figure below is from one `.ci/run` on a fresh clone of commit 0257b95, the merge of
+the bench run-time work (CI run of 20 December 2026, folder build/signoff/ of that clone), the worst over the corners, temperatures and samples that the row names. The corners
 are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high) and ff_hot (ff, 1.9 V,
 125 C, res and cap low). Netlists: every block from its schematic with estimated wire loads,
 except the DAC array, which benches that hold it simulate from its extracted netlist.
 
 | Row | Limit | Figure | Bench | Worst at | Status |
 |---|---|---|---|---|---|
-| main_tt | >= 70 dB | 80.5 dB | modulator (sinc3 SNDR, -3 dBFS, 1 cycle in 512 codes) | tt | met |
-| main | >= 70 dB | 80.5 dB (81.4 at ss_cold, 84.2 at ff_hot) | modulator | tt | met |
+| main_tt | >= 70 dB | 82.7 dB | modulator (sinc3 SNDR, -3 dBFS, 1 cycle in 512 codes) | tt | met |
+| main | >= 70 dB | 76.4 dB (82.7 at tt, 82.9 at ff_hot) | modulator | ss_cold | met |
 | power | <= 6.5 mW | 4.67 mW | modulator (supply current while converting) | tt | met |
 | ota1_gain | >= 50 dB | 52.4 dB | ota1 (worst of conversion, calibration, reset) | ff_hot, 125 C | met |
 | ota1_ugf | >= 60 MHz | 116.0 MHz | ota1 | ff_hot, 125 C | met |
@@ -85,7 +84,7 @@ except the DAC array, which benches that hold it simulate from its extracted net
 | noise | <= 35 uV | 31.4 uV (.noise estimate) | noise (DAC at code 7, bias from the iref pin) | ss_cold, 125 C | met |
 | dac_match | <= 0.08 % | 0.030 % | dac_trim, 8 samples, extracted array | ff_hot | met |
 | dac_untrimmed (stretch) | <= 3 % | 0.29 % | dac_trim, 8 samples | ss_cold | met |
-| calibration | <= 1 LSB | 0.76 LSB | calibration (whole IP, d_cosim), 2 samples | ff_hot | met |
+| calibration | <= 1 LSB | 0.69 LSB | calibration (whole IP, d_cosim), 2 samples | tt | met |
 | sndr, sndr_stretch, sndr_uncalibrated | >= 68, 74, 60 dB | not built | model | | pending |
 | agreement | <= 0.3 % FS | not built | agreement | | pending |
 | logic_bench, logic_reset, flow_* | | not built | logic, flow | | pending |
@@ -98,15 +97,18 @@ unmeasured while the DAC cells, return and bias beside the array are not drawn.
 
 Beside the rows, the benches print:
 
-- modulator: peak v1 and v2 from vcm, 0.12 and 0.25 V a side at tt, 0.12 and 0.23 V at
-  ss_cold, 0.21 and 0.34 V at ff_hot, inside the plan's 0.45 V.
-- dac_trim: the worst DNL of the trim over 8 samples, 0.36, 0.40 and 0.33 LSB at tt,
-  ss_cold and ff_hot; an LSB of 0.048 to 0.054 % of the unit over a range of 6.1 to 6.9 %.
-- calibration: each cell's SAR code less its DC best code, -2 to +19 (the common offset of
-  the trim path, which the figure in current cancels), and v2 at the last read edge, -1.8 to
-  +8.0 mV.
+- modulator: peak v1 and v2 from vcm, 0.13 and 0.26 V a side at tt, 0.10 and 0.23 V at
+  ss_cold, 0.27 and 0.34 V at ff_hot, inside the plan's 0.45 V.
+- dac_trim: the worst DNL of the trim over 8 samples, 0.36, 0.41 and 0.33 LSB at tt,
+  ss_cold and ff_hot; an LSB of 0.048 to 0.055 % of the unit over a range of 6.1 to 6.9 %.
+- calibration: each cell's SAR code less its DC best code, -3 to +19 (the common offset of
+  the trim path, which the figure in current cancels), and v2 at each cell's last read edge,
+  -5.3 to +7.6 mV.
 
-The plan's tone of 3 cycles in 512 codes reads 80.1 dB at tt (`make modulator-3cycle`).
+The plan's tone of 3 cycles in 512 codes reads 81.5 dB at tt with the same deck (the deck of
+`make modulator-3cycle`, run build/dev/opts/full_r1_c3). The ss_cold record fell from 81.4 to
+76.4 dB with the bench's slower clock edges; the design notes (step regrowth after the clock
+corners) give the records under each setting.
 The crossed corners (`make crossings`, outside CI) are in the design notes: every block
 works there, and ota1_gain reads 49.4 dB at fs and 125 C, a listed miss.
 
@@ -150,35 +152,39 @@ libraries and runs the RTL smoke test and the unit tests alone.
 ## Run time
 
 The whole-IP decks (modulator, calibration) run ngspice with KLU, no device bypass, reltol
-1e-4 and xtrtol 140 (benches/include/whole_ip_options.sp): bypass and reltol 1e-3 left a
-second harmonic of the simulator's own in the records (design notes, simulator settings).
-One clock of the whole IP (1,142 MOS devices and the d_cosim controller) then costs 2.1 s
-of CPU at tt: a run of 158 clocks took 337 s, 50 accepted time points a clock and 4.8 Newton
-iterations a point (run build/dev/cpu_base, beside three other runs on 8 cores). That is over
-the 1.0 s a clock aimed at; the attempts to cut it are in the design notes (cost of a clock).
+1e-4, xtrtol 140 and chgtol 1e-12 (benches/include/whole_ip_options.sp), and the bench's
+clock has 1 ns edges (benches/include/ip_stimulus.sp). Bypass and reltol 1e-3 left a second
+harmonic of the simulator's own in the records (design notes, simulator settings). Most time
+points of a clock were spent in regrowing the step after each corner of the clock source,
+and chgtol and the slower edge cut that (design notes, step regrowth after the clock
+corners). The whole tt record now takes 153 Newton iterations and 28 time points a clock,
+against about 268 and 50 before. An iteration of the whole IP (1,142 MOS devices and the
+d_cosim controller) costs 6 to 10 ms, more when more runs share the machine's memory: the
+whole tt record took 1.5 s a clock beside six other runs (run build/dev/opts/full_r1_c1).
 
-The CI run named under Results took 42 minutes of wall time on 8 cores and 218.6 CPU-minutes
-(216.7 user, 1.9 system, as `times` at the end of .ci/run prints them). By bench, from the
-start and end of each run's log (one thread a run, eight runs on eight cores):
+The CI run named under Results took 31 minutes of wall time on 8 cores and 148.3 CPU-minutes
+(146.4 user, 1.9 system, as `times` at the end of .ci/run prints them). By bench, from the
+start and end of each run's log (one thread a run, eight runs on eight cores, while up to
+two runs of other work shared the machine, so these wall minutes add up to more than the
+CPU-minutes):
 
-| Bench | Runs | CPU-minutes | Longest run (min) |
+| Bench | Runs | Minutes | Longest run (min) |
 |---|---|---|---|
-| calibration | 6 | 98.7 | 17.9 |
-| modulator | 3 | 63.4 | 23.5 |
-| comparator | 90 | 16.9 | 0.3 |
-| dac_trim (modulator configuration) | 24 | 12.8 | 1.0 |
-| dac_trim (dac_array configuration) | 24 | 13.9 | 1.1 |
-| noise | 6 | 7.1 | 1.7 |
-| ota1, ota2 | 12 | 2.7 | 0.6 |
+| calibration | 6 | 81.8 | 14.8 |
+| modulator | 3 | 38.5 | 13.6 |
+| comparator | 90 | 16.3 | 0.3 |
+| dac_trim (modulator configuration) | 24 | 10.6 | 0.8 |
+| dac_trim (dac_array configuration) | 24 | 11.4 | 0.8 |
+| noise | 6 | 9.1 | 1.8 |
+| ota1, ota2 | 12 | 3.6 | 0.9 |
 | unit tests, RTL, layout, faults, DRC, LVS | | about 3 | |
 
-This is over the 120 CPU-minutes that CI aims at, and the longest runs (modulator 23.5,
-calibration 17.9 minutes) are over the 15 minutes aimed at for one run. The same CI on
-commit 5a84e01, alone on the same machine, took 44 minutes and 235.5 CPU-minutes (233.5
-user, 2.0 system; calibration 110.4, modulator 61.7, comparator 19.9), so one run of the
-same work varies by about 8 % here. On a 2-core machine that is 109 to 118 minutes, at
-the edge of CI's 120 and with no room for the model. The calibration and modulator runs
-set it.
+The earlier CI runs took 218.6 and 235.5 CPU-minutes. This one is within 150 but over the
+120 CPU-minutes that CI aims at, and a clock costs 1.5 s in CI against the 1.0 s aimed at.
+On a 2-core machine it would take about 75 minutes, so the model's agreement row (about
+4,700 clocks) does not fit beside it yet. The comparator and dac_trim benches cost 28 and 38 %
+less than before (design notes, bench run time). The longest run, a calibration at 14.8
+minutes, is under the 15 aimed at.
 
 ## Documents
 
