@@ -765,9 +765,11 @@ Step regrowth after the clock corners
 
    The whole tt record now takes 153 iterations and 28 points a clock,
    against about 268 and 50 before. Its 618 clocks took 925 s, 1.5 s a
-   clock, with six other runs on the 8 cores (run build/dev/opts/full_r1_c1),
-   where an iteration took 9.8 ms against 6.3 ms beside two, because the runs
-   share the memory bandwidth. A calibration run at tt took 10 minutes
+   clock and 9.8 ms an iteration, with six other runs on the 8 cores (run
+   build/dev/opts/full_r1_c1). The cut deck of 124 clocks took 166 s alone on
+   the machine, 8.9 ms an iteration and 1.3 s a clock (run
+   build/dev/opts/alone_r1), so other runs add about a tenth, and a clock
+   still costs more than the 1.0 s aimed at. A calibration run at tt took 10 minutes
    against 18 before (run build/dev/cal_new_tt, 0.36 and 0.69 LSB).
 
 Start-up clocks

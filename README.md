@@ -159,8 +159,9 @@ points of a clock were spent in regrowing the step after each corner of the cloc
 and chgtol and the slower edge cut that (design notes, step regrowth after the clock
 corners). The whole tt record now takes 153 Newton iterations and 28 time points a clock,
 against about 268 and 50 before. An iteration of the whole IP (1,142 MOS devices and the
-d_cosim controller) costs 6 to 10 ms, more when more runs share the machine's memory: the
-whole tt record took 1.5 s a clock beside six other runs (run build/dev/opts/full_r1_c1).
+d_cosim controller) costs about 9 ms, so a clock costs 1.3 s alone on the machine and 1.5 s
+beside six other runs (runs build/dev/opts/alone_r1 and full_r1_c1), against the 1.0 s aimed
+at.
 
 The CI run named under Results took 31 minutes of wall time on 8 cores and 148.3 CPU-minutes
 (146.4 user, 1.9 system, as `times` at the end of .ci/run prints them). By bench, from the
