@@ -819,13 +819,17 @@ dac_trim operating points in gmin stepping
    Every operating point of a dac_trim run starts from the kit's guess, and
    those that need more than 100 Newton iterations fall back to gmin stepping,
    which costs about 240 more. In sample 1 that was 10 of 45 points at tt, 23
-   at ss_cold and none at ff_hot. The hard nodes are the array drains, between
-   the long array devices and the cascodes, and the trim dump rail. At
-   ss_cold, with the filter bypass closed, nodesets on the eight array drains
-   alone took eight of the first nine points under 100 iterations, and
-   nodesets from the reference point on 47 nodes (array drains, cascode
-   drains, dump rail and bias lines) brought every point to 27 to 36
-   iterations.
+   at ss_cold and none at ff_hot, and all 45 at the fs crossing. Nodesets on
+   groups of nodes, taken from a converged point, showed where Newton stalls:
+
+   - at ss_cold, the array drains (between the long array devices and the
+     cascodes) and the trim dump rail. With the filter bypass closed, the eight
+     array drains alone took eight of the first nine points under 100
+     iterations, and 47 nodes (array drains, cascode drains, dump rail and
+     bias lines) brought every point to 27 to 36;
+   - at fs, the reference diode iref, or either return gate line;
+   - at ff, 1.7 V and 125 C with high passives, the middle node ga_m of the
+     return's swap gate, which carries no current while the return is dumped.
 
    The bench now works as follows:
 
@@ -835,27 +839,32 @@ dac_trim operating points in gmin stepping
      lands on code 32 or 96 and is taken from them. A run holds 41 points
      instead of 45, and each point is bit for bit the same as in the old order
      (tt and ss_cold, sample 1).
-   - A nodeset starts the eight array drains and the dump rail at 0.55 V. They
-     sit at 0.49 to 0.65 V over the three corners. Every nodeset adds 5 to 10
-     million instructions to each point (callgrind, tt), so no other node is
-     set.
+   - Nodesets start the eight array drains and the dump rail at 0.55 V, iref
+     at 0.86 V and ga_m at 1.25 V. Over the three corners and the fs and ff
+     crossings these nodes sit at 0.49 to 0.65, 0.81 to 0.90 and 1.05 to
+     1.36 V. Every nodeset adds 5 to 10 million instructions to each point
+     (callgrind, tt), so no other node is set.
 
-   =========================  ===========  ===========  ===========
-   Newton iterations of a     tt           ss_cold      ff_hot
+   ========================  ========  ========  ========  ========
+   Newton iterations of a    tt        ss_cold   ff_hot    fs
    run, sample 1
-   =========================  ===========  ===========  ===========
-   old bench                  4228         11272        1540
-   400 direct iterations      3280         5200         not run
-   and 41 points              2995         4710         1422
-   and the starting nodeset   1226         2369         1148
-   =========================  ===========  ===========  ===========
+   ========================  ========  ========  ========  ========
+   old bench                 4228      11272     1540      12472
+   400 direct iterations     3280      5200      not run   not run
+   and 41 points             2995      4710      1422      24696
+   and the nodesets          1160      2392      1274      1096
+   ========================  ========  ========  ========  ========
 
-   The iterations come from runs in build/dev/trim. Side by side over 4
-   samples (runs build/cpu/trim_old2_* and trim_new2_*) a sample took 28.9
-   against 19.6 s at tt, 62.4 against 27.3 s at ss_cold and 19.2 against
-   18.4 s at ff_hot. About 3 s of a sample is the parse of the kit's models
-   and 4 s is spent outside ngspice, so ff_hot gains little. For the 48 samples of a CI run (two configurations, 8 samples at
-   each of three corners) that is about 17 CPU-minutes instead of 30.
+   The iterations come from runs in build/dev/trim. At fs, 400 direct
+   iterations alone doubled the cost, since every point still ended in gmin
+   stepping. Side by side over 4 samples (runs build/cpu/trim_old3_* and
+   trim_new3_*) a sample took 30.1 against 21.6 s at tt, 53.1 against 22.6 s
+   at ss_cold and 16.6 against 17.7 s at ff_hot. About 3 s of a sample is the
+   parse of the kit's models and 4 s is spent outside ngspice, so ff_hot gains
+   nothing. For the 48 samples of a CI run (two configurations, 8 samples at
+   each of three corners) that is about 16.5 CPU-minutes instead of 26.6. The
+   four crossings of ``make crossings`` now take 19 s a sample with no gmin
+   stepping (run build/cpu/cross_trim).
 
    Two other starts were measured in build/dev/trim and not kept. Nodesets
    from the reference point need a second ngspice process, because a nodeset
@@ -867,9 +876,9 @@ dac_trim operating points in gmin stepping
 
 dac_trim figures not reproducible to their last digits
    The new bench prints the same best codes and reference_ua as the old one in
-   all 12 samples above, and lsb_pct and range_pct within two units of the
-   sixth digit. spread_pct moved by up to 2.6e-5 % (ss_cold sample 3), dnl_lsb
-   by up to 0.0009 LSB and fit_lsb by up to 0.0005 LSB. These digits are
+   all 12 samples above, and lsb_pct and range_pct within three units of the
+   sixth digit. spread_pct moved by up to 5.0e-5 % (ss_cold sample 1), dnl_lsb
+   by up to 0.0011 LSB and fit_lsb by up to 0.0005 LSB. These digits are
    noise of the convergence, so no change of the convergence path could keep
    them:
 
@@ -882,7 +891,7 @@ dac_trim figures not reproducible to their last digits
    - At tt the old deck printed spread_pct 0.0250545, and 0.0250589 when a
      ``rusage`` report was only added after each of its points.
 
-   Read the bench's spread, DNL and fit figures to about 3e-5 %, 0.001 LSB
+   Read the bench's spread, DNL and fit figures to about 6e-5 %, 0.001 LSB
    and 0.0005 LSB. The bypass stays open in the bench, because closing it
    raised the iterations at tt (77 from the start against 26) and the row
    reads a spread of 0.02 to 0.03 % against its 0.08 %.
