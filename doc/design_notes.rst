@@ -280,6 +280,12 @@ Floating middle nodes in the unit switches
    stepping at ss_cold. One small device on each pair ties the node (XMTak,
    XMTck) in exactly the states where the pair is off.
 
+   The return's swap gates are ordinary NAND gates, and the middle node ga_m
+   of one of them carries no current while the return is dumped. Unlike the
+   trim pairs it drives nothing, so its level cannot move a current, and we
+   give it a starting value in the dac_trim deck instead of a tie device
+   (bench run time, below).
+
 Operating points slow at ss and -40 C
    Every operating point of the trim deck needs gmin stepping at ss_cold, about
    300 iterations against 40 at tt, and a continued DC sweep needs it as well.
