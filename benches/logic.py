@@ -1,0 +1,161 @@
+import os
+import random
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = [ROOT / "rtl" / "calibration.sv", ROOT / "rtl" / "cal_compare.sv"]
+MODEL = ROOT / "model" / "ctsd_loop.sv"
+MODEL_BENCH = ROOT / "tests" / "rtl" / "calibration_model_tb.sv"
+RESET_BENCH = ROOT / "tests" / "rtl" / "calibration_reset_tb.sv"
+
+CELLS = 7
+LSB = 4.7e-9            # A, trim step of the steered legs
+REFERENCE = 10e-6       # A
+UNIT_LEG = 32           # LSB, each of the three upper legs
+
+# mismatch of each cell at mid code against the reference, in parts
+CASES = {
+    "spread": dict(cal_en=1, seed=11, mismatch=[-0.025, 0.025, None, None, None, None, None]),
+    "outside": dict(cal_en=1, seed=12, mismatch=[0.04, None, None, -0.035, None, None, -0.04]),
+    "cal_off": dict(cal_en=0, seed=13, mismatch=[None] * CELLS),
+}
+
+
+class BenchError(Exception):
+    pass
+
+
+# MODEL PARAMETERS
+# Typical values of the blocks, with every offset of the trim path at zero, so that each cell's
+# best code is the one nearest the reference current.
+def loop_parameters():
+    return {
+        "r_in": (11.6e3, "Rin with its switch and the 100 Ohm source, architecture starting value"),
+        "r_z1": (6.3e3, "architecture starting value"),
+        "c_1": (7.8e-12, "architecture starting value"),
+        "r_2": (20e3, "architecture starting value"),
+        "r_z2": (15.8e3, "architecture starting value"),
+        "c_2": (3.1e-12, "architecture starting value"),
+        "rc_1": (1.0, "nominal RC, no rc_scale given"),
+        "rc_2": (1.0, "nominal RC, no rc_scale given"),
+        "ota1_gain": (420.0, "ota1 bench, tt figure rounded"),
+        "ota1_pole1": (280e3, "ota1 bench, unity gain of about 116 MHz over the gain"),
+        "ota1_pole2": (300e6, "typical second pole"),
+        "ota1_zero": (0.0, "no zero"),
+        "ota1_offset": (0.0, "zero, trim path offset left out"),
+        "ota2_gain": (420.0, "ota2 bench, tt figure rounded"),
+        "ota2_pole1": (300e3, "ota2 bench, unity gain of about 124 MHz over the gain"),
+        "ota2_pole2": (300e6, "typical second pole"),
+        "ota2_zero": (0.0, "no zero"),
+        "ota2_offset": (0.0, "zero, trim path offset left out"),
+        "ladder_step": (0.136, "ladder thresholds of the README"),
+        "cell7_current": (REFERENCE, "reference cell, nominal unit"),
+        "return_p": (3.5 * REFERENCE, "3.5 units a side"),
+        "return_n": (3.5 * REFERENCE, "3.5 units a side"),
+        "return_a": (REFERENCE, "one unit, equal to its pair"),
+        "return_b": (REFERENCE, "one unit, equal to its pair"),
+        "dac_delay": (1e-9, "DAC switching delay after the falling edge"),
+        "noise_density": (60e-9, "about 30 uV in band, noise bench order"),
+    } | {
+        f"comp{k}_offset": (0.0, "zero, trim path offset left out") for k in range(CELLS)
+    } | {
+        f"comp{k}_delay": (1.2e-9, "comparator bench delay, rounded") for k in range(CELLS)
+    }
+
+
+def cell_legs(cell, mismatch, generator):
+    """Leg currents of one cell, with up to 0.08 LSB of error on every leg."""
+    steps = [1, 2, 4, 8, 16] + [UNIT_LEG] * 3
+    legs = [LSB * (step + generator.uniform(-0.08, 0.08)) for step in steps]
+    # offset leg, so that the cell sinks (1 + mismatch) times the reference at mid code
+    at_mid = sum(legs[5:7])
+    legs.insert(0, REFERENCE * (1.0 + mismatch) - at_mid)
+    return {f"cell{cell}_leg{j}": (value, f"seeded mismatch {mismatch * 100:+.3f} %")
+            for j, value in enumerate(legs)}
+
+
+def write_parameters(path, case):
+    generator = random.Random(case["seed"])
+    parameters = loop_parameters()
+    for cell, mismatch in enumerate(case["mismatch"]):
+        if mismatch is None:
+            mismatch = generator.uniform(-0.025, 0.025)
+        parameters |= cell_legs(cell, mismatch, generator)
+    with open(path, "w") as handle:
+        for name, (value, source) in parameters.items():
+            handle.write(f"# {source}\n{name} {value:.9e}\n")
+
+
+# SIMULATIONS
+def run(command, log, cwd):
+    with open(log, "w") as handle:
+        result = subprocess.run(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT)
+    return result.returncode, Path(log).read_text()
+
+
+def build(work, name, sources):
+    binary = work / f"{name}.vvp"
+    code, text = run(["iverilog", "-g2012", "-o", str(binary)] + [str(s) for s in sources],
+                     work / f"{name}_build.log", work)
+    if code != 0 or not binary.is_file():
+        raise BenchError(f"{name} did not build:\n{text}")
+    return binary
+
+
+def figure(text, name):
+    found = re.findall(rf"^{name} = (\d+)$", text, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"no single '{name} = N' line in the log")
+    return int(found[0])
+
+
+def model_case(work, binary, name, case):
+    parameters = work / f"{name}.params"
+    write_parameters(parameters, case)
+    code, text = run(["vvp", "-n", str(binary), f"+params={parameters}", f"+case={name}",
+                      f"+cal_en={case['cal_en']}", f"+seed={case['seed']}"],
+                     work / f"{name}.log", work)
+    if code != 0:
+        raise BenchError(f"case {name} stopped with exit {code}:\n{text[-2000:]}")
+    for line in text.splitlines():
+        if line.startswith(("FAIL", f"{name} cell")):
+            print(line)
+    return figure(text, f"{name} failures")
+
+
+def reset_test(work):
+    binary = build(work, "reset", RTL + [RESET_BENCH])
+    code, text = run(["vvp", "-n", str(binary)], work / "reset.log", work)
+    if code != 0:
+        raise BenchError(f"reset test stopped with exit {code}:\n{text[-2000:]}")
+    for line in text.splitlines():
+        if line.startswith(("UNKNOWN", "WRONG")):
+            print(line)
+    return figure(text, "reset_unknowns"), figure(text, "reset_value_errors")
+
+
+def main():
+    base = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build"
+    work = (base / "logic").resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    try:
+        unknowns, wrong_values = reset_test(work)
+        binary = build(work, "model", RTL + [MODEL, MODEL_BENCH])
+        counts = {name: model_case(work, binary, name, case) for name, case in CASES.items()}
+    except BenchError as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        return 1
+
+    for name, count in counts.items():
+        print(f"failures_{name} = {count}")
+    print(f"reset_value_errors = {wrong_values}")
+    print(f"failures = {sum(counts.values()) + wrong_values}")
+    print(f"reset_unknowns = {unknowns}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
