@@ -80,6 +80,20 @@ crossings: setup cosim
 signoff: setup cosim
 	signoff run signoff/modulator.toml
 
+# calibration logic: the reset test alone, the bench around the model, the OpenROAD flow
+.PHONY: reset-test logic flow
+reset-test:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/reset.vvp $(RTL) tests/rtl/calibration_reset_tb.sv
+	vvp -n build/rtl/reset.vvp | tee build/rtl/reset.log
+	grep -q "^reset_unknowns = 0$$" build/rtl/reset.log
+
+logic: setup
+	signoff sim signoff/modulator.toml logic
+
+flow: setup
+	signoff sim signoff/modulator.toml flow
+
 # datasheet plots from the last signoff run (committed PNGs)
 PLOT_RUN ?= build/signoff/modulator/spec
 plots: setup
