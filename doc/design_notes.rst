@@ -981,3 +981,158 @@ dac_trim figures not reproducible to their last digits
    and 0.0005 LSB. The bypass stays open in the bench, because closing it
    raised the iterations at tt (77 from the start against 26) and the row
    reads a spread of 0.02 to 0.03 % against its 0.08 %.
+
+Calibration logic
+-----------------
+
+The controller (``rtl/calibration.sv`` and ``rtl/cal_compare.sv``, product
+parameters) is checked by two Icarus benches that ``benches/logic.py`` runs as
+the logic bench, and is taken through the kit's stock OpenROAD flow by
+``flow/flow.py``. Neither bench has a process corner, so both run once.
+
+The reset test (``tests/rtl/calibration_reset_tb.sv``) lets the controller run
+three clocks from an unknown state and then asserts rst_n for two clocks, off
+the clock edges, at each of these points:
+
+- power-up, and 30 clocks into the start-up;
+- inside the interval of bit 3 of cell 0, and in the reset phase of cell 4;
+- on the clock after the last read of cell 0, and in the finishing step;
+- in conversion after a calibration;
+- during the start-up and in conversion with cal_en low.
+
+Every one of the 64 output bits is sampled on each falling edge and 1 ns after
+each edge of rst_n, from the first assertion on. reset_unknowns counts the bits
+that are x or z. While rst_n is low the outputs must also hold their reset
+values (every trim at 64, every cell and the return dumped, integrators in
+reset, filter bypass on), and a wrong value adds to failures. A sequence that
+stalls stops the test with ``$fatal``, so the bench fails.
+
+The bench around the model (``tests/rtl/calibration_model_tb.sv``) connects the
+controller to ``ctsd_loop`` by name, with q_mid on q[3], and runs three cases.
+``benches/logic.py`` writes each case's parameter file with typical block values
+and a seeded mismatch of every cell at mid code:
+
+=========  ======  =====================================================
+Case       cal_en  Cell mismatch at mid code
+=========  ======  =====================================================
+spread     1       -2.5 % and +2.5 % on cells 0 and 1, the rest drawn
+                   within +-2.5 % (seed 11)
+outside    1       +4 % on cell 0, -3.5 % on cell 3, -4 % on cell 6,
+                   the rest drawn within +-2.5 % (seed 12)
+cal_off    0       drawn within +-2.5 % (seed 13)
+=========  ======  =====================================================
+
+Each leg of the trim carries up to 0.08 LSB of error, so the trim stays
+monotonic. The file sets both op-amp offsets and every comparator offset to
+zero and the two return units equal, so the common offset of the trim path is
+zero in these cases. The best code of a cell is then the code whose
+``cell_current`` lies nearest ``cell_current(7, 0)``, the reference.
+
+On every falling edge after the release the bench checks:
+
+- no output bit is unknown, and done never falls once it has risen;
+- the filter bypass is on for exactly the 72 start-up clocks, with the inputs
+  open, the integrators in reset and every cell and the return dumped;
+- during calibration the inputs stay open, at most one cell is steered, and
+  with no cell steered the integrators are in reset and the reference and the
+  return are dumped;
+- each steering window holds one cell, the reference and the return for 22
+  clocks, the first 2 with the integrators still in reset and the next 20
+  free, with ret_swap high from clock 5 to clock 14 of the interval;
+- at least 2 clocks of reset with everything dumped come before each window;
+- the windows take the cells in order 0 to 6, seven each, and each window's
+  trial code is the code read so far with the trial bit set;
+- each read (q[3] after the edge that closes the window) keeps or clears the
+  trial bit, and no other cell's code moves;
+- in conversion the inputs conduct, the integrators are free, only the
+  reference is dumped, and the trims do not move for 100 clocks.
+
+At the end every cell's code must equal the code that its reads give and lie
+within one code of its best code. A cell whose best code is 0 or 127 because
+its target lies outside the trim range must end exactly there. With cal_en
+low every code must stay at 64 and conversion must follow the start-up
+directly. Runs of ``signoff sim signoff/modulator.toml logic`` (tt, model
+``ctsd_loop`` on the bench's parameters) gave:
+
+=======  ========================  ========================
+Cell     spread: code (best)       outside: code (best)
+=======  ========================  ========================
+0        117 (117)                 0 (0), outside
+1        10 (11)                   43 (44)
+2        12 (13)                   29 (30)
+3        91 (91)                   127 (127), outside
+4        68 (68)                   51 (51)
+5        109 (110)                 66 (67)
+6        20 (20)                   127 (127), outside
+=======  ========================  ========================
+
+failures = 0 and reset_unknowns = 0, with 5650 samples in the reset test. The
+SAR ends on the last code that reads weaker, so it lands on the best code or
+one below it. The logic bench takes about 60 s of CPU, most of it in the model
+under Icarus.
+
+The planted fault (``tests/faults/cal_interval_late.patch``) makes the
+interval counter stop one clock late. The bench reports one failure for each of
+the 49 windows in the two calibrating cases (failures = 98), while the final
+codes and the reset test still pass.
+
+The flow (``flow/config.mk``, ``flow/constraint.sdc``, ``flow/flow.py``) runs
+the stock sky130hd flow from synthesis to the final GDS and its KLayout DRC in
+a run folder under build/ or $SIGNOFF_DIR. The constraints are:
+
+=======================  ==================================================
+Item                     Setting
+=======================  ==================================================
+clk                      50 ns, uncertainty 0.25 ns setup and 0.1 ns hold
+derate                   0.95 early, 1.05 late, cells and wires
+q_mid, cal_en            valid from 5 ns after the rising edge, held 0.5 ns
+outputs                  required 3 ns before the falling edge
+rst_n                    false path (below)
+corners                  slow ss_n40C_1v60, fast ff_n40C_1v95
+=======================  ==================================================
+
+rst_n is not timed. On the first edge after its release only the lowest bit of
+the start-up counter changes, so a release that reaches some registers one
+edge late lengthens the start-up by a clock. The last routed run gave:
+
+============================  ==========
+Figure                        Value
+============================  ==========
+violations (route DRC,        0
+antennas, slew, capacitance,
+fanout, KLayout DRC)
+setup slack, slow / fast      16.37 / 20.29 ns
+hold slack, slow / fast       0.098 / 0.144 ns
+cells, less fill and taps     465
+CPU of the flow               418 s
+============================  ==========
+
+Slack comes from ``report_checks`` on the final database with its extracted
+parasitics, one corner at a time, the worst over the path groups.
+
+report_worst_slack has no corner option
+   The first corner report called ``report_worst_slack -corner`` and the final
+   step stopped with STA-0562. This OpenSTA names its corners scenes, so the
+   report now runs ``report_checks -path_delay max|min -scenes CORNER -format
+   slack_only`` after the flow's final report.
+
+Slow library at the hot end
+   The first runs used ss_100C_1v60 as the slow corner. On the same routed
+   design ss_n40C_1v60 gave 16.09 against 16.61 ns of setup slack and 0.11
+   against 0.26 ns of removal slack, because these cells are slower cold at
+   1.6 V. The slow corner is now the cold library.
+
+Delay cells on the hold paths
+   With rst_n timed at 0.5 to 5 ns after the edge, 0.25 ns of uncertainty in
+   every check and a hold margin of 0.2 ns, the flow inserted 84 delay cells
+   for hold. The false path on rst_n removed 13 of them. The others sat on
+   register paths with 0.09 ns of hold slack at the fast corner before repair.
+   The hold uncertainty now leaves out the jitter, which a check on one edge
+   does not see, and the margin is 0.1 ns. That left 19 delay cells beside the
+   64 port buffers.
+
+Pin access twice
+   Global and detailed routing each run the router's pin access, about 80 s of
+   CPU for the 95 unique instances, and the detailed route takes about 150 s
+   more. Together they are about 80 % of the flow's CPU. Removing the power
+   grid shortened pin access only from 91 to 73 s.
