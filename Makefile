@@ -9,11 +9,11 @@ COSIM := build/cosim
 # port order that the d_cosim instances in the decks assume
 PORTS := in control trim_low trim_high
 
-.PHONY: all setup cosim test rtl-smoke unit modulator modulator-3cycle crossings signoff plots layout layout-plot clean
+.PHONY: all setup cosim model test rtl-smoke unit modulator modulator-3cycle crossings signoff plots layout layout-plot clean
 
 APT_PACKAGES := make g++ python3 python3-numpy python3-pytest
 
-all: cosim
+all: cosim model
 
 # Debian packages; ngspice, Verilator, Icarus and signoff come with the machine
 setup:
@@ -35,6 +35,18 @@ $(COSIM)/product/calibration_cosim.so $(COSIM)/check/calibration_check_cosim.so:
 	cat $(@D)/*_obj_dir/inputs.h $(@D)/*_obj_dir/outputs.h | sed -n 's/^VL_DATA([0-9]*,\([a-z_]*\),.*/\1/p' \
 	  | tr '\n' ' ' | grep -qx '$(PORTS) '
 
+# the loop model with the product controller, built once for every model run
+MODEL_SOURCES := $(RTL) model/ctsd_loop.sv model/model_tb.sv
+model: build/model/obj/model_tb
+
+build/model/obj/model_tb: $(MODEL_SOURCES)
+	rm -rf build/model && mkdir -p build/model
+	verilator --binary --timing --no-sched-zero-delay -Wno-fatal -Wno-TIMESCALEMOD --unroll-count 4 \
+	  --top-module model_tb -Mdir build/model/obj -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O1" -o model_tb \
+	  $(MODEL_SOURCES) > build/model/verilator.log 2>&1 || { tail -n 20 build/model/verilator.log >&2; exit 1; }
+	test -x $@
+	iverilog -g2012 -o build/model/model_tb.vvp $(MODEL_SOURCES)
+
 rtl-smoke:
 	mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/smoke.vvp $(RTL) tests/rtl/calibration_smoke_tb.sv
@@ -47,7 +59,7 @@ rtl-smoke:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: setup cosim rtl-smoke unit
+test: setup cosim model rtl-smoke unit
 
 # the whole modulator at one corner, figures on stdout
 modulator: setup cosim

@@ -71,3 +71,58 @@ def peak_swing(positive, negative, common):
     if not (np.all(np.isfinite(positive)) and np.all(np.isfinite(negative))):
         raise MeasurementError("swing record holds a non-finite value")
     return float(max(np.max(np.abs(positive - common)), np.max(np.abs(negative - common))))
+
+
+# IN-BAND SNDR
+# Four-term Blackman-Harris: its main lobe spans four bins either side and its side lobes lie 92 dB down.
+BLACKMAN_HARRIS = (0.35875, 0.48829, 0.14128, 0.01168)
+LOBE_BINS = 4
+
+
+def blackman_harris(length):
+    n = np.arange(length)
+    phase = 2 * np.pi * n / length
+    terms = [((-1) ** k) * a * np.cos(k * phase) for k, a in enumerate(BLACKMAN_HARRIS)]
+    return np.sum(terms, axis=0)
+
+
+def inband_sndr_db(codes, cycles, oversampling=40):
+    """SNDR in dB of a record of codes carrying a tone of `cycles` periods, over the band from DC to
+    the sample rate over twice the oversampling ratio. Blackman-Harris window; the tone's main lobe
+    is the signal, and the noise of the bins left out (DC and the tone) is made up at the mean of the
+    rest of the band."""
+    values = codes_to_values(codes)
+    if values.size < 1024:
+        raise MeasurementError("record of %d codes is too short for an in-band figure" % values.size)
+    if oversampling < 1:
+        raise MeasurementError("oversampling ratio must be at least 1")
+    band = int(values.size / (2 * oversampling))
+    if int(cycles) != cycles or not LOBE_BINS < cycles < band - LOBE_BINS:
+        raise MeasurementError("tone of %s cycles is not an in-band bin clear of DC and the band edge"
+                               % cycles)
+    cycles = int(cycles)
+    spectrum = np.abs(np.fft.rfft((values - np.mean(values)) * blackman_harris(values.size))) ** 2
+    in_band = spectrum[:band + 1]
+    tone = slice(cycles - LOBE_BINS, cycles + LOBE_BINS + 1)
+    signal = float(np.sum(in_band[tone]))
+    if int(np.argmax(in_band)) != cycles:
+        raise MeasurementError("the largest in-band bin is %d, not the tone at %d"
+                               % (int(np.argmax(in_band)), cycles))
+    counted = np.ones(band + 1, dtype=bool)
+    counted[:LOBE_BINS + 1] = False
+    counted[tone] = False
+    noise = float(np.mean(in_band[counted])) * band
+    if not noise > 0:
+        raise MeasurementError("no noise in the band")
+    return 10 * np.log10(signal / noise)
+
+
+def worst_case(figures):
+    """Name and value of the lowest of several named figures."""
+    if not figures:
+        raise MeasurementError("no figures to pick the worst from")
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise MeasurementError("figure %s is not a number" % name)
+    name = min(figures, key=lambda key: figures[key])
+    return name, float(figures[name])
