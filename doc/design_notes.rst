@@ -1068,7 +1068,7 @@ Cell     spread: code (best)       outside: code (best)
 
 failures = 0 and reset_unknowns = 0, with 5650 samples in the reset test. The
 SAR ends on the last code that reads weaker, so it lands on the best code or
-one below it. The logic bench takes about 60 s of CPU, most of it in the model
+one below it. The logic bench takes about 9 s of CPU, most of it in the model
 under Icarus.
 
 The planted fault (``tests/faults/cal_interval_late.patch``) makes the

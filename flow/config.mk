@@ -9,7 +9,7 @@ export SYNTH_HDL_FRONTEND = slang
 # CORNERS
 # The flow repairs only the corners that it loads, so both ends are given. The slow
 # library is the cold one at 1.6 V, below the product's 1.7 V minimum. At this supply the
-# cells are slower at -40 C than at 100 C (setup slack 16.09 against 16.61 ns).
+# cells are slower at -40 C than at 100 C.
 LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
