@@ -16,7 +16,7 @@ LSB = 4.7e-9            # A, trim step of the steered legs
 REFERENCE = 10e-6       # A
 UNIT_LEG = 32           # LSB, each of the three upper legs
 
-# mismatch of each cell at mid code against the reference, in parts
+# mismatch of each cell at mid code against the reference (None draws one within +-2.5 %)
 CASES = {
     "spread": dict(cal_en=1, seed=11, mismatch=[-0.025, 0.025, None, None, None, None, None]),
     "outside": dict(cal_en=1, seed=12, mismatch=[0.04, None, None, -0.035, None, None, -0.04]),
@@ -29,40 +29,44 @@ class BenchError(Exception):
 
 
 # MODEL PARAMETERS
-# Typical values of the blocks, with every offset of the trim path at zero, so that each cell's
-# best code is the one nearest the reference current.
+# Typical values of the blocks, set here and not by block simulations, with every offset of the
+# trim path at zero so that each cell's best code is the one nearest the reference current.
+TYPICAL = "typical value of the logic bench"
+NO_OFFSET = "zero, so the trim path has no common offset"
+
+
 def loop_parameters():
     return {
-        "r_in": (11.6e3, "Rin with its switch and the 100 Ohm source, architecture starting value"),
-        "r_z1": (6.3e3, "architecture starting value"),
-        "c_1": (7.8e-12, "architecture starting value"),
-        "r_2": (20e3, "architecture starting value"),
-        "r_z2": (15.8e3, "architecture starting value"),
-        "c_2": (3.1e-12, "architecture starting value"),
-        "rc_1": (1.0, "nominal RC, no rc_scale given"),
-        "rc_2": (1.0, "nominal RC, no rc_scale given"),
-        "ota1_gain": (420.0, "ota1 bench, tt figure rounded"),
-        "ota1_pole1": (280e3, "ota1 bench, unity gain of about 116 MHz over the gain"),
-        "ota1_pole2": (300e6, "typical second pole"),
+        "r_in": (11.6e3, "Rin with its switch and the 100 Ohm source, " + TYPICAL),
+        "r_z1": (6.3e3, TYPICAL),
+        "c_1": (7.8e-12, TYPICAL),
+        "r_2": (20e3, TYPICAL),
+        "r_z2": (15.8e3, TYPICAL),
+        "c_2": (3.1e-12, TYPICAL),
+        "rc_1": (1.0, "nominal RC, " + TYPICAL),
+        "rc_2": (1.0, "nominal RC, " + TYPICAL),
+        "ota1_gain": (420.0, TYPICAL),
+        "ota1_pole1": (280e3, "unity gain near 116 MHz, " + TYPICAL),
+        "ota1_pole2": (300e6, TYPICAL),
         "ota1_zero": (0.0, "no zero"),
-        "ota1_offset": (0.0, "zero, trim path offset left out"),
-        "ota2_gain": (420.0, "ota2 bench, tt figure rounded"),
-        "ota2_pole1": (300e3, "ota2 bench, unity gain of about 124 MHz over the gain"),
-        "ota2_pole2": (300e6, "typical second pole"),
+        "ota1_offset": (0.0, NO_OFFSET),
+        "ota2_gain": (420.0, TYPICAL),
+        "ota2_pole1": (300e3, "unity gain near 124 MHz, " + TYPICAL),
+        "ota2_pole2": (300e6, TYPICAL),
         "ota2_zero": (0.0, "no zero"),
-        "ota2_offset": (0.0, "zero, trim path offset left out"),
-        "ladder_step": (0.136, "ladder thresholds of the README"),
-        "cell7_current": (REFERENCE, "reference cell, nominal unit"),
-        "return_p": (3.5 * REFERENCE, "3.5 units a side"),
-        "return_n": (3.5 * REFERENCE, "3.5 units a side"),
-        "return_a": (REFERENCE, "one unit, equal to its pair"),
-        "return_b": (REFERENCE, "one unit, equal to its pair"),
-        "dac_delay": (1e-9, "DAC switching delay after the falling edge"),
-        "noise_density": (60e-9, "about 30 uV in band, noise bench order"),
+        "ota2_offset": (0.0, NO_OFFSET),
+        "ladder_step": (0.136, "ladder threshold step, " + TYPICAL),
+        "cell7_current": (REFERENCE, "reference cell, " + TYPICAL),
+        "return_p": (3.5 * REFERENCE, "3.5 units a side, " + TYPICAL),
+        "return_n": (3.5 * REFERENCE, "3.5 units a side, " + TYPICAL),
+        "return_a": (REFERENCE, "one unit, equal to its pair, " + NO_OFFSET),
+        "return_b": (REFERENCE, "one unit, equal to its pair, " + NO_OFFSET),
+        "dac_delay": (1e-9, TYPICAL),
+        "noise_density": (60e-9, TYPICAL),
     } | {
-        f"comp{k}_offset": (0.0, "zero, trim path offset left out") for k in range(CELLS)
+        f"comp{k}_offset": (0.0, NO_OFFSET) for k in range(CELLS)
     } | {
-        f"comp{k}_delay": (1.2e-9, "comparator bench delay, rounded") for k in range(CELLS)
+        f"comp{k}_delay": (1.2e-9, TYPICAL) for k in range(CELLS)
     }
 
 
