@@ -1093,7 +1093,8 @@ corners                  slow ss_n40C_1v60, fast ff_n40C_1v95
 
 rst_n is not timed. On the first edge after its release only the lowest bit of
 the start-up counter changes, so a release that reaches some registers one
-edge late lengthens the start-up by a clock. The last routed run gave:
+edge late lengthens the start-up by a clock. ``signoff sim
+signoff/modulator.toml flow`` (run build/signoff/modulator.sim.flow) gave:
 
 ============================  ==========
 Figure                        Value
@@ -1104,7 +1105,7 @@ fanout, KLayout DRC)
 setup slack, slow / fast      16.37 / 20.29 ns
 hold slack, slow / fast       0.098 / 0.144 ns
 cells, less fill and taps     465
-CPU of the flow               418 s
+CPU of the flow               373 s
 ============================  ==========
 
 Slack comes from ``report_checks`` on the final database with its extracted
