@@ -15,11 +15,11 @@ APT_PACKAGES := make g++ python3 python3-numpy python3-pytest
 
 all: cosim model
 
-# Debian packages; ngspice, Verilator, Icarus and signoff come with the machine
+# Debian packages; ngspice, Verilator, Icarus, OpenROAD, Yosys, KLayout, Magic, Netgen and signoff come with the machine
 setup:
 	dpkg -s $(APT_PACKAGES) > /dev/null 2>&1 || \
 	  (apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $(APT_PACKAGES) > /dev/null)
-	for tool in ngspice verilator iverilog vvp signoff; do \
+	for tool in ngspice verilator iverilog vvp signoff openroad yosys klayout magic netgen; do \
 	  command -v $$tool > /dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	mkdir -p build/bin && ln -sf /usr/bin/python3 build/bin/python3
 
