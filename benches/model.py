@@ -259,31 +259,45 @@ def loop_deck(header, folder, vdd):
     return "\n".join(lines) + "\n", vectors, tested
 
 
+# op-amp fit grid, Hz; a zero of 0 stands for none
+ZERO_GRID = np.concatenate([[0.0], np.logspace(7.3, 9.7, 49), -np.logspace(7.3, 9.7, 49)])
+POLE_GRID = np.logspace(7.7, 10.5, 57)
+FIT_FLOOR = 1e6                     # Hz, the fit is judged from here up
+
+
 def opamp_fit(frequency, gain, what):
-    """Gain, two poles and a zero, A(s) = A0 (1 + s/wz) / ((1 + s/w1)(1 + s/w2)), by a linear fit of
-    1/A (Levy's method) weighted to relative error, from 10 kHz to the unity-gain frequency.
-    Frequencies are scaled by 100 MHz to keep the columns of the fit alike."""
-    crossing = np.nonzero(np.abs(gain) < 1)[0]
-    if not len(crossing):
-        fail(f"{what} never falls under unity gain")
-    top = frequency[crossing[0]]
+    """A(s) = A0 (1 + s/wz) / ((1 + s/w1)(1 + s/w2)), fitted from 10 kHz to where |A| falls to 1.5,
+    which covers the closed-loop bandwidth of the direct path (feedback factor near 0.6). The zero and
+    second pole are searched on a grid, and A0 and the first pole follow from a linear fit of the
+    rest for each pair."""
+    below = np.nonzero(np.abs(gain) < 1.5)[0]
+    if not len(below):
+        fail(f"{what} never falls under a gain of 1.5")
+    top = frequency[below[0]]
     use = frequency <= top
-    scale = 1e8
-    s = 1j * frequency[use] / scale
-    inverse = 1 / gain[use]
-    weight = np.abs(gain[use])
-    matrix = np.column_stack([np.ones_like(s), s, s ** 2, -s * inverse]) * weight[:, None]
-    target = inverse * weight
-    stacked = np.vstack([matrix.real, matrix.imag])
-    c0, c1, c2, d1 = np.linalg.lstsq(stacked, np.concatenate([target.real, target.imag]), rcond=None)[0]
-    roots = np.roots([c2, c1, c0])
-    if np.any(np.abs(roots.imag) > 1e-6 * np.abs(roots.real)) or np.any(roots.real >= 0):
-        fail(f"{what} does not fit two real left-half-plane poles: {roots * scale} Hz")
-    poles = sorted(-roots.real * scale)
-    model = (1 + s * d1) / (c0 + c1 * s + c2 * s ** 2)
-    error = float(np.max(np.abs(model / gain[use] - 1)))
-    zero = 0.0 if d1 == 0 else scale / d1
-    return 1 / c0, poles[0], poles[1], zero, error, top
+    s = 2j * np.pi * frequency[use]
+    measured = gain[use]
+    judged = frequency[use] >= FIT_FLOOR
+    best = None
+    for zero in ZERO_GRID:
+        numerator = 1 + (s / (2 * np.pi * zero) if zero else 0)
+        for pole2 in POLE_GRID:
+            rest = numerator / (measured * (1 + s / (2 * np.pi * pole2)))
+            weight = np.abs(measured)
+            matrix = np.column_stack([np.ones_like(s), s]) * weight[:, None]
+            target = rest * weight
+            c0, c1 = np.linalg.lstsq(np.vstack([matrix.real, matrix.imag]),
+                                     np.concatenate([target.real, target.imag]), rcond=None)[0]
+            if c0 <= 0 or c1 <= 0:
+                continue
+            model = numerator / ((c0 + c1 * s) * (1 + s / (2 * np.pi * pole2)))
+            error = float(np.max(np.abs(model[judged] / measured[judged] - 1)))
+            if best is None or error < best[0]:
+                best = (error, 1 / c0, c0 / c1 / (2 * np.pi), pole2, zero)
+    if best is None:
+        fail(f"{what} fits no positive gain and first pole")
+    error, a0, pole1, pole2, zero = best
+    return a0, pole1, pole2, zero, error, top
 
 
 def closed_loop_lag(pole1, pole2, gain, zero, resistor, feedback, capacitor, frequency=2e6):
@@ -356,7 +370,7 @@ def loop_parameters(parameters, header, netlist, folder, vdd):
         if error > 0.15:
             fail(f"ota{stage} fit is {error * 100:.1f} % off the measured gain")
         what = f"{source}: ota{stage} gain vg{stage} to v{stage} fitted to {span / 1e6:.0f} MHz, "\
-               f"worst {error * 100:.1f} % off)"
+               f"worst {error * 100:.1f} % off from 1 MHz)"
         parameters.set(f"ota{stage}_gain", a0, what)
         parameters.set(f"ota{stage}_pole1", pole1, what)
         parameters.set(f"ota{stage}_pole2", pole2, what)

@@ -61,11 +61,19 @@ module model_tb;
 
   // INPUT
   // The input is updated in steps of a sixteenth of a clock from the edges, so no update shares a time
-  // with an edge. Its images then alias onto the tone itself and add no in-band error.
+  // with an edge. Its images then alias onto the tone itself and add no in-band error. A sine starts
+  // from zero phase at the rising edge of the first recorded code, as in the modulator bench.
+  real record_start = -1.0;
+
   initial begin
     #(PERIOD / (2 * INPUT_STEPS));
     forever begin
-      vin = sine ? amplitude * $sin(2.0 * PI * frequency * $realtime * 1e-9) : vin_dc;
+      if (!sine)
+        vin = vin_dc;
+      else if (record_start < 0.0 || $realtime < record_start)
+        vin = 0.0;
+      else
+        vin = amplitude * $sin(2.0 * PI * frequency * ($realtime - record_start) * 1e-9);
       #(PERIOD / INPUT_STEPS);
     end
   end
@@ -81,6 +89,7 @@ module model_tb;
     $display("done at %0.3f us", $realtime * 1e-3);
     for (int k = 0; k < 7; k++) report_cell(k);
     repeat (settle) @(negedge clk);
+    record_start = $realtime + PERIOD * (1.0 - duty);
 
     handle = $fopen(out_path, "w");
     if (handle == 0) $fatal(1, "model_tb: cannot write %s", out_path);
