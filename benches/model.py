@@ -2,6 +2,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -479,14 +480,24 @@ def noise_parameters(parameters, header, netlist, folder):
                    "taken as white)")
 
 
+def cpu_seconds():
+    """User and system time of this process and its finished children."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def extract(header, netlist, folder, vdd):
     """Every model parameter from the block simulations at the corner and seed of header."""
     parameters = Parameters()
     folder = os.path.abspath(folder)
-    loop_parameters(parameters, header, netlist, os.path.join(folder, "loop"), vdd)
-    dac_parameters(parameters, header, netlist, os.path.join(folder, "dac"), vdd)
-    comparator_parameters(parameters, header, netlist, os.path.join(folder, "comparators"), vdd)
-    noise_parameters(parameters, header, netlist, os.path.join(folder, "noise"))
+    steps = (("loop", loop_parameters, (header, netlist, os.path.join(folder, "loop"), vdd)),
+             ("dac", dac_parameters, (header, netlist, os.path.join(folder, "dac"), vdd)),
+             ("comparators", comparator_parameters, (header, netlist, os.path.join(folder, "comparators"), vdd)),
+             ("noise", noise_parameters, (header, netlist, os.path.join(folder, "noise"))))
+    for name, step, arguments in steps:
+        start = cpu_seconds()
+        step(parameters, *arguments)
+        print(f"{name} deck took {cpu_seconds() - start:.1f} s of CPU", file=sys.stderr)
     return parameters
 
 
@@ -528,6 +539,7 @@ def main():
     for name, (value, source) in parameters.items.items():
         print(f"parameter {name} {value:.6g} from {source}")
 
+    start = cpu_seconds()
     records = os.path.join(folder, "records")
     os.makedirs(records, exist_ok=True)
     figures = {}
@@ -543,6 +555,8 @@ def main():
         figures[figure] = value
         figures.update(cases)
         print(f"{figure} worst at {name}", file=sys.stderr)
+    print(f"model records took {cpu_seconds() - start:.1f} s of CPU, the bench {cpu_seconds():.1f} s",
+          file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     print(f"rc_measured_1 = {parameters['rc_1']:.4f}")

@@ -981,3 +981,102 @@ dac_trim figures not reproducible to their last digits
    and 0.0005 LSB. The bypass stays open in the bench, because closing it
    raised the iterations at tt (77 from the start against 26) and the row
    reads a spread of 0.02 to 0.03 % against its 0.08 %.
+
+Loop model
+----------
+
+The long records use a real-number model of the whole loop in
+SystemVerilog (``model/ctsd_loop.sv``), run with the product calibration
+controller by ``model/model_tb.sv``. The model bench (``benches/model.py``)
+first simulates the blocks at the corner and seed of its run, writes every
+parameter with the simulation that set it, and then runs the model eight
+times: calibrated and uncalibrated, each at the measured RC and at 0.8, 1.0
+and 1.2 of nominal. Each record is 65,536 codes of a -3 dBFS tone of 127
+cycles (38.8 kHz), and SNDR is taken in 250 kHz with a Blackman-Harris
+window.
+
+The model holds the loop as six states, differential throughout: the
+voltage across C1 and C2 and two poles of each op-amp. Each op-amp is
+A0 (1 + s/wz) / ((1 + s/w1)(1 + s/w2)) with its input offset, and both
+virtual grounds are solved at every instant from the input, the DAC and the
+feedback branch through Rz and C. The reset switches hold both capacitors
+at zero. Each DAC cell sinks its trimmed current from the side its
+retiming latch chose at the falling edge, after the measured switching
+delay. The return sources 3.5 units a side in conversion and one unit a
+side in calibration, swapped with ret_swap. Each comparator decides on the
+rising edge against its ladder threshold plus its own offset and drives q
+after its own delay. The input noise is a seeded sequence, one Gaussian
+value a clock, at the .noise density.
+
+Between events the loop is linear with constant inputs, so the model steps
+it exactly with exp(A t) and its integral. A is read from the equations
+column by column, and the propagators are kept for each interval and mode,
+since the same intervals recur every clock. A 65,536-code record takes
+about 1.3 s.
+
+==================  ===========================================================
+Parameters          Block simulation
+==================  ===========================================================
+r_in                loop deck: Rin, its switch and the 100 Ohm source, from vg1
+                    over the source current at 10 kHz
+r_z1, c_1, r_2,     loop deck: copies of the integrators' own resistors and
+r_z2, c_2, rc_1,    capacitors, read from the cells, AC at 10 kHz; rc is RC over
+rc_2                its tt, 27 C value
+ota1_*, ota2_*      loop deck: ota1 in its integrator, loop broken at its output
+                    as in the ota1 bench, gain vg to v of both op-amps fitted;
+                    offsets from the operating point
+cell0_leg0 to       dac_trim deck: the leg currents of each cell fitted to its
+cell6_leg8,         search points, the reference cell, the return with all cells
+cell7_current,      dumped, and a transient of cell 0 switched by its code
+return_*, dac_delay
+comp0 to comp6      comparator deck: the comparator bench's search, run for all
+offset and delay    seven comparators from below
+noise_density       noise deck: the noise bench's first sweep in five points a
+                    decade, taken as white over the band
+==================  ===========================================================
+
+The RC cases keep the measured resistors, since the DAC current follows
+them through iref, and scale both capacitors so that each RC is the given
+share of nominal.
+
+Checks of the model
+   With ideal cells, no offsets, no noise and op-amps of 2 GHz gain-bandwidth
+   (``tests/cases/model_ideal.txt``) the model reads 81.6, 76.9 and 72.6 dB
+   at RC 0.8, 1.0 and 1.2, against the 73 to 83 dB that the plan gives for
+   its ideal loop. The 72.6 dB at RC 1.2 reflects b2 = 0.65, which the loop
+   took after the plan. The same model with the parameters of tt without
+   mismatch, calibration off and the modulator bench's record (1 cycle in
+   512 codes after 8, sinc3) reads 81.7, 79.3 and 80.5 dB with three noise
+   seeds, against 82.7 dB for the transistors (main row, tt). With 3
+   cycles it reads 80.2 dB against 80.1 to 81.5 dB for the transistors. Its
+   peaks of v1 and v2 are 0.12 and 0.24 V a side against 0.13 and 0.26 V.
+
+Op-amp fit with two poles
+   A fit of two poles to the gain of ota1 failed at ss_cold and ff_hot, 38 %
+   off the measured gain or with a pole in the right half plane. The nulling
+   resistor puts a zero near 80 to 180 MHz, and the gain of ota1 then stays
+   near 1.3 to 1.8 from 100 to 300 MHz at ss_cold. The fit now has a zero,
+   searches the zero and the second pole on a grid, takes A0 and the first
+   pole from a linear fit for each pair, and stops where the gain falls to
+   1.5, which covers the closed-loop bandwidth of the direct path. It lies
+   within 2 to 4 % of the measured gain from 1 MHz up at every corner.
+
+Runge-Kutta too slow
+   A fourth-order Runge-Kutta step of 0.25 ns, and less where the op-amp
+   poles asked for it, took 32 s of CPU for one record. The exact step
+   takes 1.25 s and gave the same codes.
+
+Noise deck cost
+   The noise bench's deck took 64 s a run under signoff at tt. Without the
+   bench's start-up file (``ng_nomodcheck``, ``ngbehavior=hsa``) ngspice
+   spends 25 s in subcircuit expansion, and its operating point needs true
+   gmin stepping (5 to 10 s, twice, since the .noise analysis finds its own
+   operating point again). The model bench runs it with the dac_trim start-up
+   file, without the DAC-alone copy, and with one sweep of five points a
+   decade. The separate operating point and its centring check are left out,
+   and the gain from input to v1 at 100 Hz is checked instead.
+
+Icarus and unpacked arrays
+   Icarus 13 takes no unpacked array as a task argument or return value, and
+   no whole-array assignment, so the model's matrices are module arrays
+   copied element by element.
