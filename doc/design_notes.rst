@@ -1080,3 +1080,31 @@ Icarus and unpacked arrays
    Icarus 13 takes no unpacked array as a task argument or return value, and
    no whole-array assignment, so the model's matrices are module arrays
    copied element by element.
+
+Results of the model bench
+   The sndr row (3 corners, 3 samples, schematic with the extracted DAC
+   array, run build/dev/full_model) reads, in dB:
+
+   ========  ===========  =============  ===========  ==============
+   Corner    Measured RC  sndr_db        Worst case   sndr_uncal_db
+   ========  ===========  =============  ===========  ==============
+   tt        1.00         73.2 to 74.0   RC 1.2       67.3 to 70.3
+   ss_cold   1.24         73.5 to 73.9   measured RC  66.0 to 68.9
+   ff_hot    0.81         72.6 to 74.4   RC 1.2       69.5 to 71.4
+   ========  ===========  =============  ===========  ==============
+
+   The row of 68 dB is met everywhere. The stretch row of 74 dB is missed
+   in 7 of 9 runs, by up to 1.4 dB, and the loop's quantization noise at
+   high RC is the cause: the ideal loop itself reads 72.6 dB at RC 1.2. The
+   uncalibrated stretch row of 60 dB is met. Calibration in the model ends
+   every cell within one code of its best code after the common offset of
+   the trim path, which moved all seven codes by 6 to 11 codes together
+   (op-amp offsets of up to 4 mV in these samples).
+
+   The planted fault (``tests/faults/rz2_short.patch``, Rz2 drawn at the
+   length of Rz1) reads 41.7 and 42.0 dB at tt in two samples.
+
+   The nine runs took 667 CPU-seconds, 74 s a run. One run at ss_cold alone
+   took 100 s: 4 s for the loop deck, 44 s for the DAC deck, 26 s for the
+   comparators, 16 s for the noise and 9 s for the eight records, which is
+   over the 90 s aimed at.
