@@ -53,6 +53,10 @@ Vcal cal_en_src 0 pwl(0 0 {{tramp}} {{vdd}})
 Rcal cal_en_src cal_en 1k
 Xdut inp inn vcm iref clk rst_n cal_en q0 q1 q2 q3 q4 q5 q6 done vdd 0 ctsd_modulator
 .include {root}/benches/include/whole_ip_options.sp
+* Device bypass is on in this deck alone. It left the SAR codes of every comparison unchanged and
+* moved v2 at the read edges by 0.27 mV at most, against about 4 mV a trim step, and it saves a
+* quarter of the run. The modulator deck keeps it off, because it raises a second harmonic there.
+.option bypass=1
 
 .control
 save {saved}

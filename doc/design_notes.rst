@@ -997,6 +997,28 @@ dac_trim figures not reproducible to their last digits
    raised the iterations at tt (77 from the start against 26) and the row
    reads a spread of 0.02 to 0.03 % against its 0.08 %.
 
+Device bypass in the calibration bench
+   The six calibration runs were the largest share of CI (about 80
+   CPU-minutes) before the model and agreement benches came. Device bypass at
+   reltol 1e-4 skips the static trim legs and switches, which are a third of
+   the whole IP's MOS devices. We ran the calibration bench both ways on the
+   same seeds (tt and ss_cold, samples 1 and 2; runs build/dev/b8/cal_ref,
+   cal_ref_ss and, with bypass, build/cal_byp and cal_byp_ss of a copy):
+
+   - every one of the 56 comparisons gave the same decision, so the SAR codes
+     and code_error_lsb (0.36, 0.69, 0.38 and 0.35 LSB) are the same;
+   - v2 at the read edges moved by 0.27 mV at most, against about 4.3 mV a
+     trim step at tt;
+   - a run took about a quarter less time (tt sample 1: 8.6 against 11.4
+     minutes of wall time, side by side).
+
+   The modulator deck keeps bypass off. The same test there gave 82.7 dB at
+   tt either way, but 74.5 against 76.4 dB at ss_cold, with the second
+   harmonic of the sinc3 record at -74 against -86 dBc (runs
+   build/dev/b8/fbyp_ss and fref_ss, 512 codes). The 30-code deck showed that
+   a later ``.option bypass=1`` line overrides the shared options file (the
+   same 18,860 iterations as a deck with bypass in that file).
+
 Calibration logic
 -----------------
 
