@@ -9,7 +9,7 @@ COSIM := build/cosim
 # port order that the d_cosim instances in the decks assume
 PORTS := in control trim_low trim_high
 
-.PHONY: all setup cosim model test rtl-smoke unit modulator modulator-3cycle crossings signoff plots layout layout-plot clean
+.PHONY: all setup cosim model test rtl-smoke unit modulator modulator-3cycle crossings signoff spec-table plots layout layout-plot clean
 
 APT_PACKAGES := make g++ python3 python3-numpy python3-pytest
 
@@ -106,12 +106,27 @@ logic: setup
 flow: setup
 	signoff sim signoff/modulator.toml flow
 
-# datasheet plots from the last signoff run (committed PNGs)
-PLOT_RUN ?= build/signoff/modulator/spec
-plots: setup
+# datasheet table and plots from signoff runs (committed); each variable may list several run folders
+SIGNOFF_RUN     ?= build/signoff
+MODULATOR_RUNS  ?= $(SIGNOFF_RUN)/modulator
+DAC_ARRAY_RUNS  ?= $(SIGNOFF_RUN)/dac_array
+MODEL_RUN       ?= $(SIGNOFF_RUN)/modulator/spec/model
+TRIM_RUN        ?= $(SIGNOFF_RUN)/modulator/spec/model/tt_sample_1
+CALIBRATION_RUN ?= $(SIGNOFF_RUN)/modulator/spec/calibration/tt_sample_1
+RECORD_RUN      ?= $(SIGNOFF_RUN)/modulator/spec/modulator/tt
+
+spec-table: setup
+	python3 doc/plots/spec_table.py --modulator $(MODULATOR_RUNS) --dac-array $(DAC_ARRAY_RUNS)
+
+# the level sweep runs the model 36 times, about 40 s of CPU
+plots: setup model spec-table
 	dpkg -s python3-matplotlib > /dev/null 2>&1 || \
 	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-matplotlib > /dev/null
-	python3 doc/plots/make_plots.py $(PLOT_RUN)/modulator/tt $(PLOT_RUN)/calibration/tt_sample_1
+	python3 doc/plots/model_spectrum.py $(MODEL_RUN)
+	python3 doc/plots/sndr_level.py $(MODEL_RUN)
+	python3 doc/plots/trim_curve.py $(TRIM_RUN)
+	python3 doc/plots/calibration_plot.py $(CALIBRATION_RUN)
+	python3 doc/plots/modulator_record.py $(RECORD_RUN)
 
 # DAC array layout, drawn by Magic from the kit's device generators
 # Magic ends quietly on a Tcl error, so its log is searched and the GDS must be new.
