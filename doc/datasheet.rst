@@ -1,140 +1,275 @@
-Datasheet
-=========
-
 Second-order continuous-time delta-sigma modulator, SKY130
-------------------------------------------------------------
+===========================================================
 
-The modulator converts a 1.6 V peak-to-peak differential input at a 20 MHz clock
-into a 3-bit thermometer code for a decimation filter that follows it. Its band
-is 250 kHz (OSR 40). A start-up calibration trims the seven feedback DAC cells
-against a reference cell. Every figure below comes from the CI run named in the
-README (a fresh clone, 20 December 2026) and names the bench and corner that gave
-it. The blocks are simulated from their schematics with estimated wire loads,
-except the DAC array, which is drawn and simulated from its extracted netlist.
+Datasheet
+---------
+
+The IP converts a differential analog input of 1.6 V peak-to-peak full scale
+into a 3-bit thermometer code at 20 MHz, for a decimation filter that follows it
+on the same die. The signal band is 250 kHz (OSR 40). It is built for the
+current-sense channel of an automotive motor controller, from 1.7 to 1.9 V and
+-40 to 125 C.
+
+The loop holds two active-RC integrators and a flash quantizer of seven
+comparators. The feedback is a non-return-to-zero current-steering DAC of seven
+unit cells and one reference cell, retimed half a clock after the quantizer
+samples. A resistor in series with each integrating capacitor gives the direct
+path that absorbs this half-clock delay. The loop is
+
+   L(s) = (a1 + b1/(sT)) (a2 + b2/(sT)),  a1 = a2 = 0.79, b1 = 0.80, b2 = 0.65, T = 50 ns
+
+per unit of full scale. The resistors are res_high_po and the capacitors
+cap_mim_m3_1, so the coefficients move with RC, which the loop tolerates from
+0.8 to 1.2 of nominal.
+
+Accuracy is set by the matching of the DAC cells, so the IP trims each cell
+against the reference cell at every power-up, through the loop filter itself.
+The trimmed cells match within the dac_match figure below, which lets the
+modulator reach its SNDR without dynamic element matching.
+
+Ports
+-----
+
+=========  =========  ======================================================
+Port       Direction  Function
+=========  =========  ======================================================
+vdd, vss   supply     1.7 to 1.9 V
+inp, inn   in         differential input, 1.6 V peak-to-peak full scale,
+                      common mode at vcm
+vcm        out        vdd/2 from a res_high_po divider, common-mode
+                      reference of the input driver
+iref       in         10 uA sunk by the IP, from a bandgap voltage over a
+                      res_high_po resistor
+clk        in         20 MHz, duty 50 +-2 %
+rst_n      in         low resets the calibration controller; the start-up
+                      sequence begins when it rises
+cal_en     in         1 calibrates at start-up, 0 leaves every trim at mid
+                      code
+q[6:0]     out        thermometer code, valid from 5 ns after a rising clock
+                      edge to the next rising edge
+done       out        high once calibration has ended and conversion runs
+=========  =========  ======================================================
+
+The output value of a clock is the count of ones in q[6:0], from 0 to 7. The
+normalized output is (count - 3.5) / 3.5, so a count of 7 every clock is the
+positive full scale (0.8 V differential).
 
 Operating conditions
 --------------------
 
-.. list-table::
-   :header-rows: 1
+=====================  ==================================================
+Parameter              Value
+=====================  ==================================================
+Supply                 1.7 to 1.9 V
+Temperature            -40 to 125 C
+Clock                  20 MHz, duty 50 +-2 %
+Reference current      10 uA into iref, high output impedance
+Input full scale       1.6 V peak-to-peak differential
+Input common mode      vcm
+Signoff corners        tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C,
+                       res and cap high), ff_hot (ff, 1.9 V, 125 C, res and
+                       cap low)
+=====================  ==================================================
 
-   * - Parameter
-     - Value
-   * - Supply
-     - 1.7 to 1.9 V
-   * - Temperature
-     - -40 to 125 C
-   * - Clock
-     - 20 MHz, duty 50 +-2 % (the duty sets the loop delay), edges of 1 ns in the benches
-   * - Reference current
-     - 10 uA into iref, from a bandgap voltage over a res_high_po resistor
-   * - Full scale
-     - 1.6 V peak-to-peak differential, common mode at vcm
-   * - Process corners
-     - tt (1.8 V, 27 C); ss_cold (ss, 1.7 V, -40 C, res and cap high);
-       ff_hot (ff, 1.9 V, 125 C, res and cap low)
+The clock duty cycle is part of the loop. The DAC retimes on the falling edge,
+so the duty sets the feedback delay that the coefficients were chosen for.
 
 Performance
 -----------
 
-.. list-table::
-   :header-rows: 1
+Every row of the specification is listed below with its worst figure over the
+corners, temperatures and mismatch samples that the row names. The table is
+generated from signoff runs and the list under each table names the run that
+gave each row. A row that the named runs did not measure reads not measured.
 
-   * - Parameter
-     - Value
-     - Conditions (bench)
-   * - sinc3 SNDR, -3 dBFS, 1 cycle in 512 codes, calibration off
-     - 82.7 dB at tt, 76.4 dB at ss_cold, 82.9 dB at ff_hot
-     - modulator
-   * - sinc3 SNDR, -3 dBFS, 3 cycles in 512 codes
-     - 81.5 dB at tt
-     - modulator with 3 cycles, the CI commit's deck (run build/dev/opts/full_r1_c3)
-   * - Supply power while converting
-     - 4.67 mW at tt
-     - modulator
-   * - Peak swing of v1 and v2 from vcm, a side
-     - 0.13 and 0.26 V at tt; 0.27 and 0.34 V at ff_hot
-     - modulator
-   * - ota1 DC gain, UGF, phase margin, CM loop phase margin (worst)
-     - 52.4 dB, 116.0 MHz, 64.6 deg, 59.6 deg
-     - ota1, ff_hot, 125 C, worst of conversion, calibration and reset
-   * - ota2 UGF, phase margin, CM loop phase margin (worst)
-     - 123.8 MHz (tt, 125 C), 57.9 deg, 52.1 deg (ff_hot, 125 C)
-     - ota2, loaded by the quantizer
-   * - Comparator offset sigma, middle and highest threshold
-     - 4.17 and 4.33 mV
-     - comparator, 30 samples, ss_cold
-   * - Input-referred noise, 100 Hz to 250 kHz (.noise estimate)
-     - 31.4 uV at ss_cold, 125 C (24.0 to 31.4 uV over the corners and
-       both temperature ends)
-     - noise, DAC at code 7
-   * - DAC cell spread from the mean of seven, trimmed and untrimmed
-     - 0.030 % (ff_hot) and 0.29 % (ss_cold), worst of 8 samples
-     - dac_trim, extracted array
-   * - Worst DNL of the trim
-     - 0.41 LSB (ss_cold, 8 samples)
-     - dac_trim
-   * - Calibration: distance of cells 0 and 6 after calibration, in
-       current, over the mean trim step
-     - 0.69 LSB worst (tt); 0.36 and 0.69 at tt; 0.38 and 0.35 at
-       ss_cold; 0.22 and 0.05 at ff_hot
-     - calibration, 2 samples a corner
-   * - SAR code less the DC best code (common offset of the trim path)
-     - -3 to +19 LSB
-     - calibration
+The source column gives what was simulated:
+
+- model: the real-number loop model with the calibration controller, whose
+  parameters come from block simulations at the same corner and seed;
+- schematic: the hand-written transistor netlists with estimated wire loads;
+- schematic, extracted array: as above, with the DAC array taken from its
+  extracted layout;
+- layout: the drawn array itself (GDS geometry and extracted capacitance);
+- RTL, on the model: the calibration controller in Icarus around the model;
+- routed layout: the controller after the OpenROAD flow.
+
+The noise row is a .noise estimate of the first integrator with the DAC,
+because ngspice has no periodic noise analysis and its devices are silent in a
+transient.
+
+.. include:: plots/spec_table.rst
+
+The main rows (main_tt and main) come from a 512-code transient of the whole
+transistor modulator at -3 dBFS, filtered by a sinc3 of length 40. This record
+is far too short for an in-band spectrum, so the SNDR rows of 65,536 codes use
+the model. The model is held to the transistors by the agreement row.
+
+.. figure:: plots/model_spectrum.png
+
+   Output spectrum of the model at the run and RC case with the lowest SNDR,
+   calibrated, -3 dBFS. The dashed line is the band edge.
+
+   .. include:: plots/model_spectrum.txt
+
+.. figure:: plots/sndr_level.png
+
+   SNDR of the model against input level, with the parameters, seed and RC
+   case of the run in the spectrum above, calibrated and with calibration
+   off. The level sweep reruns the model, and its -3 dBFS point must read the
+   bench's own figure.
+
+   .. include:: plots/sndr_level.txt
+
+.. figure:: plots/modulator_record.png
+
+   A record of the transistor modulator at tt: codes, sinc3 output and the
+   residual of the sine fit.
+
+   .. include:: plots/modulator_record.txt
 
 Calibration
 -----------
 
-With cal_en high, the controller waits 72 clocks after rst_n rises while the
-gate-line filter is bypassed, then opens the input switches and dumps every
-idle cell. For each cell and each trim bit, MSB first, it resets both
-integrators for 4 clocks, steers the cell to vg1p, the reference cell to vg1n
-and one return unit to each side from the last two of those clocks on, lets
-the integrators run for 20 clocks, and reads the middle comparator. The
-cells turn on inside the reset, so their turn-on charge stays out of the
-integral. The return units swap sides for the middle half of the interval.
-A bit takes 27 clocks, a cell 189 and all seven cells 1,323 (66 us), after
-which the controller resets the integrators for 4 clocks, closes the input
-switches and raises done. With cal_en low every trim stays at mid code 64 and
-conversion starts after the 72 start-up clocks.
+The controller is synthesizable SystemVerilog clocked by clk. It runs once
+after rst_n rises and holds the seven trim codes until the next reset. Its
+sequence, in clocks of 50 ns:
 
-.. list-table::
-   :header-rows: 1
+=================  ========  ==================================================
+Step               Clocks    Action
+=================  ========  ==================================================
+start-up           72        gate-line filter bypassed, inputs open,
+                             integrators in reset, every cell dumped
+each trim bit      27        integrators reset for 4 clocks, the cell, the
+                             reference cell and one return unit a side turned
+                             on for the last 2 of them, 20 clocks of
+                             integration, read of the middle comparator
+each cell          189       7 bits, MSB first
+seven cells        1,323
+finish             4         integrators reset, inputs closed, done raised
+total              1,399     70 us after rst_n rises
+=================  ========  ==================================================
 
-   * - Parameter
-     - Value
-   * - Trim
-     - 7 bits: bits 6 and 5 as three thermometer units of 32 LSB, bit 4 one
-       leg, bits 3 to 0 an M-2M ladder; every leg always conducts, steered
-       between the cell's source node and a dump rail
-   * - Trim range and step
-     - 6.1 to 6.9 % of the unit in 127 steps of 0.048 to 0.055 % (dac_trim,
-       ss_cold to ff_hot)
-   * - Interval, reset, start-up
-     - 20, 4 and 72 clocks (RTL parameters)
+During a comparison the cell under trim sinks from vg1p and the reference cell
+from vg1n. The common-mode return runs at one unit a side and its two units
+swap sides for the middle half of the interval (clocks 5 to 14), so their
+mismatch cancels in both integrals. The cells turn on inside the reset, so
+their turn-on charge goes into the reset switches and not into the integral.
+The middle comparator latches v2 on the edge that ends the interval, and a
+cell that reads weaker than the reference keeps its trial bit. The successive
+approximation therefore ends on the last code that reads weaker, which is the
+best code or one below it.
 
-Plots
------
+Offsets of the op-amps and the return in this path are common to all seven
+cells. They move every code together and become a gain error of the
+converter, not a mismatch between cells.
 
-.. image:: plots/modulator_tt.png
+With cal_en low every trim stays at mid code 64, and conversion starts after
+the 72 start-up clocks. The codes on q[6:0] are not a conversion result before
+done rises.
 
-The modulator's codes and their sinc3-filtered output at tt, with the residual
-of the sine fit.
+==================  =======================================================
+Trim                Value
+==================  =======================================================
+Code                7 bits per cell, mid code 64
+Range               about +-3 % of the unit, 127 steps
+Structure           bits 6 and 5 switch three equal units of 32 LSB as a
+                    thermometer code, bit 4 one leg, bits 3 to 0 an M-2M
+                    ladder
+Legs                every leg always conducts, steered between the cell's
+                    source node and a dump rail held near it
+==================  =======================================================
 
-.. image:: plots/calibration_tt.png
+The calibration row checks the trim in current. One run calibrates cells 0
+and 6, which lie far apart in the array, after the same start-up, and the
+bench then takes DC points of both cells at their final codes. The figure is
+the distance between the two currents over the mean trim step, which cancels
+the common offset, the rounding of the SAR and the DNL of the ladder.
 
-v2 at the read edge of each comparison while cells 0 and 6 are calibrated
-(tt, sample 1), with the trial code above each bar.
+.. figure:: plots/trim_curve.png
 
-.. image:: plots/dac_array.png
+   Current of each cell against trim code from the DC points of a run, with
+   the level of the reference cell. The stars mark the best code that the
+   bench's search found for each cell.
 
-The drawn DAC array: eight cells of four segments in a common centroid of 4 by
-8 with a dummy ring (DRC clean, LVS match, extracted drain capacitance equal
-within 0.46 %).
+   .. include:: plots/trim_curve.txt
+
+.. figure:: plots/calibration.png
+
+   v2 at the read edge of each comparison while cells 0 and 6 are calibrated
+   on transistors, with the trial code above each bar. Red bars read weaker
+   than the reference and keep their trial bit.
+
+   .. include:: plots/calibration.txt
+
+Integration
+-----------
+
+Decimation filter
+   The IP delivers the raw 3-bit stream at 20 MHz. The SNDR rows assume that
+   a decimation filter follows which passes 250 kHz and removes the shaped
+   quantization noise above it before the rate is brought down by 40. That
+   noise rises by tens of dB from the band edge to half the clock (spectrum
+   above). The sinc3 of length 40 in the transistor bench is a measurement
+   filter for short records, not a product filter. The decimation filter is
+   later work and not part of this IP.
+
+   q[6:0] must be sampled on the falling clock edge, or at least 5 ns after
+   the rising edge, because the comparators and their set-reset latches are
+   still settling before that.
+
+Input driver and vcm
+   Each input is a res_high_po resistor of about 7.9 kOhm into the first
+   virtual ground, so the driver sees a resistive load to a node held at vcm.
+   The source resistance adds to it and lowers the full scale, so the
+   driver's output resistance must stay small against 7.9 kOhm or be
+   calibrated out as gain. The benches drive through 100 Ohm a side.
+
+   The driver must set its output common mode to vcm. vcm is the mid-point of
+   two res_high_po resistors of about 140 kOhm each with a 1.8 pF MIM
+   capacitor, so its source resistance is near 70 kOhm. It can drive a
+   high-impedance input, such as the common-mode sense of the driver, but no
+   DC load.
+
+Reference current
+   iref must be a true current of 10 uA sunk by the IP: a bandgap voltage
+   over a res_high_po resistor, mirrored out with a high output impedance.
+   The DAC currents scale with iref and the input resistors are res_high_po
+   too, so the full scale is a bandgap voltage times a ratio of like
+   resistors and holds over process and temperature. A resistor tied from a
+   supply into the iref pin, which sits near 0.7 V, shifts the full scale by
+   tens of percent. The benches use 1.2 V over a res_high_po resistor of
+   about 120 kOhm and a mirror of 10 GOhm output resistance.
+
+Clock and reset
+   The duty of the clock must stay within 50 +-2 %, because the falling edge
+   times the DAC. The benches ramp the supply in 0.5 us and release rst_n at
+   0.6 us. The 72 start-up clocks then let the DAC gate line settle before
+   the first comparison, so rst_n must not rise before the supply and iref
+   are up.
+
+Drift after calibration
+   The trims are taken once, at the temperature of power-up. A trim made cold
+   drifts with the untrimmed mismatch as the die warms, by about a third of
+   the untrimmed spread from -40 to 125 C. This is an estimate, not a
+   simulated figure. Background recalibration is later work.
+
+Layout
+------
+
+The main current sources of the eight DAC cells are drawn as one array, each
+split into four segments in a common centroid of 4 by 8 with a ring of
+dummies. Its own configuration runs DRC, LVS and extraction on it, and four
+checks of the drawn geometry (rows array_centroid to array_drain_cap). The
+other blocks are simulated from their schematics.
+
+.. figure:: plots/dac_array.png
+
+   The drawn DAC array: eight cells of four segments each in a common
+   centroid, with a dummy ring.
 
 Open items
 ----------
 
-The figures that are not met yet, and the parts that are not built yet, are
-listed in the README and on the pending list.
+A row that reads missed or not measured in the tables above is open, and the
+project's pending list gives the reason for each. Stretch rows are printed and
+gate nothing.
