@@ -24,7 +24,7 @@ def plot():
     sndr = 10 * np.log10(amplitude ** 2 / 2 / np.mean(residual ** 2))
     index = np.arange(values.size)
 
-    figure, axes = common.plt.subplots(2, 1, figsize=(common.SIZE_INCHES[0], 4.6), sharex=True)
+    figure, axes = common.new_figure(height=4.6, rows=2, sharex=True)
     axes[0].step(index, codes, where="post", linewidth=0.6, color="0.5", label="q[6:0] count")
     # drawn at the filter's group delay, so that it lies over the codes
     axes[0].plot(index[settle:] - settle / 2, 3.5 + 3.5 * filtered, color="C0", label="sinc3 output")

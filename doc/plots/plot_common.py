@@ -3,11 +3,6 @@ import os
 import re
 import sys
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, ROOT)
@@ -39,8 +34,16 @@ def run_name(folder):
     return f"{match.group(1)}, sample {match.group(2)}" if match else os.path.basename(folder)
 
 
-def new_figure(height=SIZE_INCHES[1], columns=1):
-    return plt.subplots(1, columns, figsize=(SIZE_INCHES[0], height))
+def pyplot():
+    # matplotlib is loaded here and not at import, so the run readers work without it
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot
+    return matplotlib.pyplot
+
+
+def new_figure(height=SIZE_INCHES[1], rows=1, columns=1, sharex=False):
+    return pyplot().subplots(rows, columns, figsize=(SIZE_INCHES[0], height), sharex=sharex)
 
 
 def save(figure, out, name, script, runs, note=""):
@@ -48,7 +51,7 @@ def save(figure, out, name, script, runs, note=""):
     png = os.path.join(out, f"{name}.png")
     figure.tight_layout()
     figure.savefig(png, dpi=DPI)
-    plt.close(figure)
+    pyplot().close(figure)
     size = os.path.getsize(png)
     if size > MAX_BYTES:
         raise PlotError(f"{png} is {size} bytes, over {MAX_BYTES}")
