@@ -84,14 +84,22 @@ gave each row. A row that the named runs did not measure reads not measured.
 
 The source column gives what was simulated:
 
-- model: the real-number loop model with the calibration controller, whose
-  parameters come from block simulations at the same corner and seed;
-- schematic: the hand-written transistor netlists with estimated wire loads;
-- schematic, extracted array: as above, with the DAC array taken from its
-  extracted layout;
-- layout: the drawn array itself (GDS geometry and extracted capacitance);
-- RTL, on the model: the calibration controller in Icarus around the model;
-- routed layout: the controller after the OpenROAD flow.
+==========================  ===================================================
+Source                      Netlist or model
+==========================  ===================================================
+model                       the real-number loop model with the calibration
+                            controller, its parameters taken from block
+                            simulations at the same corner and seed
+schematic                   the hand-written transistor netlists with
+                            estimated wire loads
+schematic, extracted array  as above, with the DAC array taken from its
+                            extracted layout
+layout                      the drawn array (GDS geometry and extracted
+                            capacitance)
+RTL                         the calibration controller in Icarus, around the
+                            model or alone for the reset test
+routed layout               the controller after the OpenROAD flow
+==========================  ===================================================
 
 The noise row is a .noise estimate of the first integrator with the DAC,
 because ngspice has no periodic noise analysis and its devices are silent in a

@@ -16,7 +16,7 @@ DEFAULT_OUT = os.path.join(ROOT, "doc", "plots", "spec_table.rst")
 HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # Benches whose figure does not come from a SPICE netlist
-SOURCE_BY_BENCH = {"model": "model", "logic": "RTL, on the model", "flow": "routed layout",
+SOURCE_BY_BENCH = {"model": "model", "logic": "RTL", "flow": "routed layout",
                    "agreement": "model and schematic"}
 EXTRACTED_MARK = "extracted by Magic"
 
