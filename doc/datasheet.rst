@@ -41,18 +41,19 @@ vcm        out        vdd/2 from a res_high_po divider, common-mode
 iref       in         10 uA sunk by the IP, from a bandgap voltage over a
                       res_high_po resistor
 clk        in         20 MHz, duty 50 +-2 %
-rst_n      in         low resets the calibration controller; the start-up
-                      sequence begins when it rises
+rst_n      in         low resets the calibration controller, which starts
+                      its sequence when rst_n rises
 cal_en     in         1 calibrates at start-up, 0 leaves every trim at mid
                       code
 q[6:0]     out        thermometer code, valid from 5 ns after a rising clock
                       edge to the next rising edge
-done       out        high once calibration has ended and conversion runs
+done       out        high in conversion, after the calibration or, with
+                      cal_en low, after the start-up
 =========  =========  ======================================================
 
-The output value of a clock is the count of ones in q[6:0], from 0 to 7. The
-normalized output is (count - 3.5) / 3.5, so a count of 7 every clock is the
-positive full scale (0.8 V differential).
+The output of a clock is the count of ones in q[6:0], from 0 to 7. The value
+(count - 3.5) / 3.5 is the input in units of the 0.8 V peak differential full
+scale, and the count rises with inp - inn.
 
 Operating conditions
 --------------------
@@ -79,8 +80,9 @@ Performance
 
 Every row of the specification is listed below with its worst figure over the
 corners, temperatures and mismatch samples that the row names. The table is
-generated from signoff runs and the list under each table names the run that
-gave each row. A row that the named runs did not measure reads not measured.
+generated from signoff runs by ``make plots`` (or ``make spec-table`` for the
+table alone), and the list under each table names the run that gave each row.
+A row that the named runs did not measure reads not measured.
 
 The source column gives what was simulated:
 
@@ -154,7 +156,7 @@ each trim bit      27        integrators reset for 4 clocks, the cell, the
 each cell          189       7 bits, MSB first
 seven cells        1,323
 finish             4         integrators reset, inputs closed, done raised
-total              1,399     70 us after rst_n rises
+total              1,399     69.95 us after rst_n rises
 =================  ========  ==================================================
 
 During a comparison the cell under trim sinks from vg1p and the reference cell
@@ -173,7 +175,8 @@ converter, not a mismatch between cells.
 
 With cal_en low every trim stays at mid code 64, and conversion starts after
 the 72 start-up clocks. The codes on q[6:0] are not a conversion result before
-done rises.
+done rises. The loop model's testbench releases rst_n at 0.2 us and sees done
+rise at 70.15 us, as the table gives.
 
 ==================  =======================================================
 Trim                Value
@@ -243,9 +246,9 @@ Reference current
    over a res_high_po resistor, mirrored out with a high output impedance.
    The DAC currents scale with iref and the input resistors are res_high_po
    too, so the full scale is a bandgap voltage times a ratio of like
-   resistors and holds over process and temperature. A resistor tied from a
-   supply into the iref pin, which sits near 0.7 V, shifts the full scale by
-   tens of percent. The benches use 1.2 V over a res_high_po resistor of
+   resistors and holds over process and temperature. A resistor from a
+   supply into the iref pin would make the current follow the voltage of the
+   pin's diode-connected NMOS and shift the full scale by tens of percent. The benches use 1.2 V over a res_high_po resistor of
    about 120 kOhm and a mirror of 10 GOhm output resistance.
 
 Clock and reset
@@ -266,8 +269,8 @@ Layout
 
 The main current sources of the eight DAC cells are drawn as one array, each
 split into four segments in a common centroid of 4 by 8 with a ring of
-dummies. Its own configuration runs DRC, LVS and extraction on it, and four
-checks of the drawn geometry (rows array_centroid to array_drain_cap). The
+dummies. A second signoff configuration runs DRC, LVS and extraction on it,
+and four checks of the drawn geometry (rows array_centroid to array_drain_cap). The
 other blocks are simulated from their schematics.
 
 .. figure:: plots/dac_array.png
