@@ -15,8 +15,8 @@ CELLS = (0, 6)      # the cells that the check library calibrates, in order
 IDLE_CELLS = (1, 2, 3, 4, 5)
 BITS = 7
 TCLK = 50e-9
-TRELEASE = 0.6e-6
-SETTLE = 72         # clocks of the controller's start-up, as in the RTL
+TRELEASE = 0.1e-6
+SETTLE = 4          # start-up clocks of the check build, which starts from a settled operating point
 INTERVAL = 20       # clocks of one comparison's integration, as in the RTL
 BIT_CLOCKS = INTERVAL + 7
 # release, start-up, both cells with their final resets, and two clocks for done
@@ -26,7 +26,7 @@ TSTOP = TRELEASE + (SETTLE + 2 * (BITS * BIT_CLOCKS + 6) + 2) * TCLK
 DRAWS_LIMIT_MV = 0.5
 
 TRANSIENT = """Calibration of two DAC cells on the whole modulator
-.param vstart=0
+.param vstart={{vdd}}
 .include {header}
 .include {netlist}
 .include {root}/cells/integrator1.spice
@@ -42,6 +42,13 @@ TRANSIENT = """Calibration of two DAC cells on the whole modulator
 .param trelease={trelease}
 .include {root}/benches/include/ip_stimulus.sp
 
+* INTEGRATORS AT MID SUPPLY IN THE OPERATING POINT
+* The controller's outputs are all low in the operating point, which leaves the integrators open and
+* every cell steered. Held at mid supply, the DAC array stays in saturation and the filtered gate line
+* is not kicked when the first outputs arrive.
+.ic v(xdut.xcore.vg1p)={{vdd/2}} v(xdut.xcore.vg1n)={{vdd/2}} v(xdut.xcore.v1p)={{vdd/2}} v(xdut.xcore.v1n)={{vdd/2}}
+.ic v(xdut.xcore.vg2p)={{vdd/2}} v(xdut.xcore.vg2n)={{vdd/2}} v(xdut.xcore.v2p)={{vdd/2}} v(xdut.xcore.v2n)={{vdd/2}}
+
 * INPUT DRIVER
 * the input switches are open in calibration; the driver holds vcm
 Ecm drive_cm 0 vcm 0 1
@@ -49,7 +56,7 @@ Rinp drive_cm inp 100
 Rinn drive_cm inn 100
 
 .model calibration_logic d_cosim simulation="{root}/build/cosim/check/calibration_check_cosim.so"
-Vcal cal_en_src 0 pwl(0 0 {{tramp}} {{vdd}})
+Vcal cal_en_src 0 {{vdd}}
 Rcal cal_en_src cal_en 1k
 Xdut inp inn vcm iref clk rst_n cal_en q0 q1 q2 q3 q4 q5 q6 done vdd 0 ctsd_modulator
 .include {root}/benches/include/whole_ip_options.sp

@@ -1019,6 +1019,21 @@ Device bypass in the calibration bench
    a later ``.option bypass=1`` line overrides the shared options file (the
    same 18,860 iterations as a deck with bypass in that file).
 
+Short start-up of the calibration bench
+   The calibration bench spent 84 of its 476 clocks on the supply ramp and
+   the product's 72 start-up clocks, which the modulator bench already runs
+   at every corner. Its check build of the controller now has a start-up of
+   4 clocks, the supply is at its value in the operating point and rst_n
+   rises at 0.1 us, as in the agreement bench, which found that the
+   integrators must be held at mid supply while the operating point is solved
+   (agreement of model and transistors, below). A run holds 398 clocks.
+
+   Against the runs with bypass above (tt and ss_cold, samples 1 and 2; run
+   build/dev/b8/cal_short), three samples ended on the same codes with the
+   same code_error_lsb. In ss_cold sample 1, cell 0 ended on 85 instead of 84,
+   one step up on its last bit, where v2 at the read edge was 0.8 mV, a fifth
+   of a step, so code_error_lsb read 0.59 instead of 0.38 LSB.
+
 Calibration logic
 -----------------
 

@@ -1,7 +1,8 @@
-// Calibration of two cells alone, one after the other, after the product's own start-up.
+// Calibration of two cells alone, one after the other, after a short start-up from a settled operating point.
 module calibration_check_cosim #(
   parameter FIRST_CELL  = 0,
-  parameter SECOND_CELL = 6
+  parameter SECOND_CELL = 6,
+  parameter SETTLE      = 4
 ) (
   input  wire [3:0]  in,         // clk rst_n cal_en q_mid
   output wire [14:0] control,    // dump[7:0] done bias_fast ret_dump ret_swap cal int_rst sw_in
@@ -21,8 +22,9 @@ module calibration_check_cosim #(
   wire [48:0] first_trim;
 
   calibration #(
-    .FIRST(FIRST_CELL),
-    .LAST (FIRST_CELL)
+    .FIRST (FIRST_CELL),
+    .LAST  (FIRST_CELL),
+    .SETTLE(SETTLE)
   ) first (
     .clk      (clk),
     .rst_n    (rst_n),

@@ -62,8 +62,8 @@ module calibration_check_tb;
       $display("FAIL %0d cells calibrated, expected cell 0 then cell 6", order.size());
       failures++;
     end
-    if (fast_clocks != 72) begin
-      $display("FAIL filter bypassed for %0d clocks, expected the 72 of the start-up", fast_clocks);
+    if (fast_clocks != dut.SETTLE) begin
+      $display("FAIL filter bypassed for %0d clocks, expected the %0d of the start-up", fast_clocks, dut.SETTLE);
       failures++;
     end
     for (int k = 0; k < 7; k++) begin
