@@ -23,12 +23,14 @@ setup:
 	  command -v $$tool > /dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	mkdir -p build/bin && ln -sf /usr/bin/python3 build/bin/python3
 
-cosim: $(COSIM)/product/calibration_cosim.so $(COSIM)/check/calibration_check_cosim.so
+cosim: $(COSIM)/product/calibration_cosim.so $(COSIM)/check/calibration_check_cosim.so \
+       $(COSIM)/agreement/agreement_cosim.so
 
 # vlnggen names the library after the first .v file; "--" keeps ngspice off Verilator's options
 $(COSIM)/product/calibration_cosim.so: rtl/cosim/calibration_cosim.v $(RTL)
 $(COSIM)/check/calibration_check_cosim.so: benches/rtl/calibration_check_cosim.v $(RTL)
-$(COSIM)/product/calibration_cosim.so $(COSIM)/check/calibration_check_cosim.so:
+$(COSIM)/agreement/agreement_cosim.so: benches/rtl/agreement_cosim.v $(RTL)
+$(COSIM)/product/calibration_cosim.so $(COSIM)/check/calibration_check_cosim.so $(COSIM)/agreement/agreement_cosim.so:
 	rm -rf $(@D) && mkdir -p $(@D)
 	cd $(@D) && $(NGSPICE) -b vlnggen -- $(addprefix $(CURDIR)/,$^) > vlnggen.log 2>&1
 	test -f $@

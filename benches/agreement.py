@@ -1,0 +1,192 @@
+import os
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from ctsd.sndr import MeasurementError  # noqa: E402
+
+TCLK = 50e-9
+FULL_SCALE_V = 0.8      # differential amplitude of full scale
+STEPS = 7               # code steps across the 1.6 V range
+SETTLE_CODES = 32
+CODES = 256
+STARTUP = 32            # start-up clocks of the bench build, benches/rtl/agreement_cosim.v
+TRELEASE = 0.1e-6
+# q is valid from 5 ns after the rising edge to the next one
+SAMPLE_DELAY = 0.6
+LIBRARY = "build/cosim/agreement/agreement_cosim.so"
+
+# Looser than the whole-IP settings, which the distortion figures need. The mean codes at tt
+# move by much less than the row's limit against them (design notes, agreement).
+OPTIONS = """.option klu bypass=0 reltol=1e-4 chgtol=1e-12
+.option xtrtol=140
+"""
+
+DECK = """DC input on the whole modulator, calibration off
+.include {header}
+.include {netlist}
+.include {root}/cells/integrator1.spice
+.include {root}/cells/integrator2.spice
+.include {root}/cells/quantizer.spice
+.include {root}/cells/dac.spice
+.include {root}/cells/ctsd_core.spice
+.include {root}/cells/ctsd_modulator.spice
+.include {root}/benches/include/iref_source.sp
+
+* The supply is at its value in the operating point, so the gate line and the trim legs start
+* settled and the short start-up of the bench build is enough.
+.param tclk={tclk}
+.param tedge={{tclk/2}}
+.param vstart={{vdd}}
+.param tramp=0.5u
+.param trelease={trelease}
+.include {root}/benches/include/ip_stimulus.sp
+
+* INPUT DRIVER
+Ecm drive_cm 0 vcm 0 1
+Vinp inp_src drive_cm dc {half_input}
+Vinn inn_src drive_cm dc {negative_half_input}
+Rinp inp_src inp 100
+Rinn inn_src inn 100
+
+* CALIBRATION OFF
+Rcal cal_en 0 1k
+
+.model calibration_logic d_cosim simulation="{root}/{library}"
+Xdut inp inn vcm iref clk rst_n cal_en q0 q1 q2 q3 q4 q5 q6 done vdd 0 ctsd_modulator
+{options}
+.control
+save {saved}
+tran {step} {tstop}
+wrdata record.txt {saved}
+quit
+.endc
+.end
+"""
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+OUTPUTS = ["v(q%d)" % bit for bit in range(7)]
+
+
+def conversion_edge():
+    """Rising edge on which the controller leaves its start-up and the input switches close."""
+    first_after_release = np.ceil((TRELEASE - TCLK / 2) / TCLK)
+    return TCLK / 2 + (first_after_release + STARTUP - 1) * TCLK
+
+
+def first_code_edge():
+    return conversion_edge() + (SETTLE_CODES + 1) * TCLK
+
+
+def stop_time():
+    return first_code_edge() + CODES * TCLK
+
+
+def deck(header, netlist, vin, options=OPTIONS, extra_saved=(), step=5e-9):
+    volts = vin * FULL_SCALE_V
+    saved = " ".join(OUTPUTS + list(extra_saved))
+    return DECK.format(header=header, netlist=netlist, root=ROOT, library=LIBRARY, tclk=TCLK, trelease=TRELEASE,
+                       half_input=volts / 2, negative_half_input=-volts / 2, options=options, saved=saved,
+                       step=step, tstop=stop_time())
+
+
+def run_ngspice(run, name, text):
+    """Runs one deck in the run folder and returns its log and the CPU seconds that it took."""
+    with open(os.path.join(run, name + ".sp"), "w") as handle:
+        handle.write(text)
+    with open(os.path.join(run, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    log = os.path.join(run, name + ".log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=run, stdout=output,
+                                stderr=subprocess.STDOUT, check=False)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = open(log).read()
+    if result.returncode != 0 or re.search(r"(?im)^\s*error", text):
+        raise MeasurementError("ngspice failed, see %s" % log)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return text, seconds
+
+
+# CODES
+def codes_from_record(path, vdd, first, count):
+    """Thermometer codes 0 to 7 at count rising edges from the first, read from a wrdata record of q0 to q6."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(OUTPUTS) or data.shape[0] < 10:
+        raise MeasurementError("%s does not hold the seven quantizer outputs" % path)
+    time = data[:, 0]
+    samples = first + (np.arange(count) + SAMPLE_DELAY) * TCLK
+    if samples[-1] > time[-1]:
+        raise MeasurementError("the record ends before its last code")
+    bits = np.column_stack([np.interp(samples, time, data[:, 2 * k + 1]) for k in range(len(OUTPUTS))])
+    if np.any(np.abs(bits - vdd / 2) < 0.2 * vdd):
+        raise MeasurementError("a quantizer output is between levels at a sampling instant")
+    high = bits > vdd / 2
+    # a thermometer code has its ones at one end
+    if np.any(high[:, 1:] & ~high[:, :-1]) and np.any(high[:, :-1] & ~high[:, 1:]):
+        raise MeasurementError("a quantizer output is not a thermometer code")
+    return np.sum(high, axis=1)
+
+
+def read_codes(path, count):
+    """Model codes, one integer 0 to 7 a line."""
+    try:
+        codes = np.loadtxt(path, dtype=float, ndmin=1)
+    except ValueError as error:
+        raise MeasurementError("%s holds a line that is not a code: %s" % (path, error))
+    if codes.size != count:
+        raise MeasurementError("%s holds %d codes, expected %d" % (path, codes.size, count))
+    if np.any(codes != np.round(codes)) or np.any(codes < 0) or np.any(codes > STEPS):
+        raise MeasurementError("%s holds a code outside 0 to %d" % (path, STEPS))
+    return codes.astype(int)
+
+
+def error_pct(transistor_codes, model_codes):
+    """Distance of the two mean codes in percent of full scale."""
+    if len(transistor_codes) == 0 or len(transistor_codes) != len(model_codes):
+        raise MeasurementError("the two records differ in length")
+    return 100 * abs(np.mean(transistor_codes) - np.mean(model_codes)) / STEPS
+
+
+# TRANSISTORS
+def transistor_codes(run, header, netlist, vdd, vin):
+    _, seconds = run_ngspice(run, "transistors", deck(header, netlist, vin))
+    codes = codes_from_record(os.path.join(run, "record.txt"), vdd, first_code_edge(), CODES)
+    return codes, seconds
+
+
+def main():
+    run = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vin = float(os.environ["SIGNOFF_VIN"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    if not os.path.isfile(os.path.join(ROOT, LIBRARY)):
+        raise MeasurementError("%s is not built (make cosim)" % LIBRARY)
+
+    codes, seconds = transistor_codes(run, header, netlist, vdd, vin)
+    np.savetxt(os.path.join(run, "codes_transistors.txt"), codes, fmt="%d")
+    clocks = stop_time() / TCLK
+    print("mean_code_transistors = %.5f" % np.mean(codes))
+    print("cpu_s_transistors = %.1f" % seconds)
+    print("cpu_s_per_clock = %.3f" % (seconds / clocks))
+    raise MeasurementError("the loop model is not built yet")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasurementError, OSError, ValueError, KeyError) as error:
+        print("agreement bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)
