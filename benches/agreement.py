@@ -15,17 +15,24 @@ FULL_SCALE_V = 0.8      # differential amplitude of full scale
 STEPS = 7               # code steps across the 1.6 V range
 SETTLE_CODES = 32
 CODES = 256
-STARTUP = 32            # start-up clocks of the bench build, benches/rtl/agreement_cosim.v
-TRELEASE = 0.1e-6
 # q is valid from 5 ns after the rising edge to the next one
 SAMPLE_DELAY = 0.6
-LIBRARY = "build/cosim/agreement/agreement_cosim.so"
 
-# Looser than the whole-IP settings, which the distortion figures need. The mean codes at tt
-# move by much less than the row's limit against them (design notes, agreement).
-OPTIONS = """.option klu bypass=0 reltol=1e-4 chgtol=1e-12
-.option xtrtol=140
-"""
+
+class StartUp:
+    def __init__(self, library, clocks, release, settled):
+        self.library = library      # d_cosim build of the controller
+        self.clocks = clocks        # its start-up clocks, the RTL's SETTLE
+        self.release = release      # rst_n rises
+        self.settled = settled      # supply at its value in the operating point
+
+
+# The bench starts from a settled operating point with a bench build of the controller. The product
+# start-up (supply ramp, 72 clocks) is kept for the check against it.
+SHORT_START = StartUp("build/cosim/agreement/agreement_cosim.so", 4, 0.1e-6, True)
+FULL_START = StartUp("build/cosim/product/calibration_cosim.so", 72, 0.6e-6, False)
+
+OPTIONS = ".include {root}/benches/include/whole_ip_options.sp"
 
 DECK = """DC input on the whole modulator, calibration off
 .include {header}
@@ -38,15 +45,13 @@ DECK = """DC input on the whole modulator, calibration off
 .include {root}/cells/ctsd_modulator.spice
 .include {root}/benches/include/iref_source.sp
 
-* The supply is at its value in the operating point, so the gate line and the trim legs start
-* settled and the short start-up of the bench build is enough.
 .param tclk={tclk}
 .param tedge={{tclk/2}}
-.param vstart={{vdd}}
+.param vstart={vstart}
 .param tramp=0.5u
-.param trelease={trelease}
+.param trelease={release}
 .include {root}/benches/include/ip_stimulus.sp
-
+{initial}
 * INPUT DRIVER
 Ecm drive_cm 0 vcm 0 1
 Vinp inp_src drive_cm dc {half_input}
@@ -60,6 +65,7 @@ Rcal cal_en 0 1k
 .model calibration_logic d_cosim simulation="{root}/{library}"
 Xdut inp inn vcm iref clk rst_n cal_en q0 q1 q2 q3 q4 q5 q6 done vdd 0 ctsd_modulator
 {options}
+
 .control
 save {saved}
 tran {step} {tstop}
@@ -67,6 +73,16 @@ wrdata record.txt {saved}
 quit
 .endc
 .end
+"""
+
+# The controller's outputs are all low in the operating point, which leaves the integrators open and
+# every cell steered, so both integrators rail and the DAC array drains fall into triode. Their
+# recovery kicked the filtered gate line by 22 mV. The integrator nodes are therefore held at mid
+# supply while the operating point is solved, and released from the first time step.
+INITIAL = """
+* INTEGRATORS AT MID SUPPLY IN THE OPERATING POINT
+.ic v(xdut.xcore.vg1p)={vdd/2} v(xdut.xcore.vg1n)={vdd/2} v(xdut.xcore.v1p)={vdd/2} v(xdut.xcore.v1n)={vdd/2}
+.ic v(xdut.xcore.vg2p)={vdd/2} v(xdut.xcore.vg2n)={vdd/2} v(xdut.xcore.v2p)={vdd/2} v(xdut.xcore.v2n)={vdd/2}
 """
 
 SPICEINIT = """set num_threads=1
@@ -79,26 +95,28 @@ set ngbehavior=hsa
 OUTPUTS = ["v(q%d)" % bit for bit in range(7)]
 
 
-def conversion_edge():
+def conversion_edge(start=SHORT_START):
     """Rising edge on which the controller leaves its start-up and the input switches close."""
-    first_after_release = np.ceil((TRELEASE - TCLK / 2) / TCLK)
-    return TCLK / 2 + (first_after_release + STARTUP - 1) * TCLK
+    first_after_release = np.ceil((start.release - TCLK / 2) / TCLK)
+    return TCLK / 2 + (first_after_release + start.clocks - 1) * TCLK
 
 
-def first_code_edge():
-    return conversion_edge() + (SETTLE_CODES + 1) * TCLK
+def first_code_edge(start=SHORT_START):
+    return conversion_edge(start) + (SETTLE_CODES + 1) * TCLK
 
 
-def stop_time():
-    return first_code_edge() + CODES * TCLK
+def stop_time(start=SHORT_START):
+    return first_code_edge(start) + CODES * TCLK
 
 
-def deck(header, netlist, vin, options=OPTIONS, extra_saved=(), step=5e-9):
+def deck(header, netlist, vin, start=SHORT_START, options=OPTIONS, extra_saved=(), step=5e-9):
     volts = vin * FULL_SCALE_V
     saved = " ".join(OUTPUTS + list(extra_saved))
-    return DECK.format(header=header, netlist=netlist, root=ROOT, library=LIBRARY, tclk=TCLK, trelease=TRELEASE,
-                       half_input=volts / 2, negative_half_input=-volts / 2, options=options, saved=saved,
-                       step=step, tstop=stop_time())
+    return DECK.format(header=header, netlist=netlist, root=ROOT, library=start.library, tclk=TCLK,
+                       release=start.release, vstart="{vdd}" if start.settled else 0,
+                       initial=INITIAL if start.settled else "", half_input=volts / 2,
+                       negative_half_input=-volts / 2, options=options.format(root=ROOT), saved=saved, step=step,
+                       tstop=stop_time(start))
 
 
 def run_ngspice(run, name, text):
@@ -161,32 +179,37 @@ def error_pct(transistor_codes, model_codes):
 
 
 # TRANSISTORS
-def transistor_codes(run, header, netlist, vdd, vin):
-    _, seconds = run_ngspice(run, "transistors", deck(header, netlist, vin))
-    codes = codes_from_record(os.path.join(run, "record.txt"), vdd, first_code_edge(), CODES)
+def transistor_codes(run, header, netlist, vdd, vin, start=SHORT_START):
+    if not os.path.isfile(os.path.join(ROOT, start.library)):
+        raise MeasurementError("%s is not built (make cosim)" % start.library)
+    _, seconds = run_ngspice(run, "transistors", deck(header, netlist, vin, start))
+    codes = codes_from_record(os.path.join(run, "record.txt"), vdd, first_code_edge(start), CODES)
+    np.savetxt(os.path.join(run, "codes_transistors.txt"), codes, fmt="%d")
     return codes, seconds
 
 
-def main():
+def main(arguments):
     run = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     vin = float(os.environ["SIGNOFF_VIN"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    if not os.path.isfile(os.path.join(ROOT, LIBRARY)):
-        raise MeasurementError("%s is not built (make cosim)" % LIBRARY)
+    # the product's own start-up, for the check of the short one; transistors alone
+    start = FULL_START if arguments == ["--full-start-up"] else SHORT_START
+    if arguments and start is SHORT_START:
+        raise MeasurementError("unknown arguments %s" % " ".join(arguments))
 
-    codes, seconds = transistor_codes(run, header, netlist, vdd, vin)
-    np.savetxt(os.path.join(run, "codes_transistors.txt"), codes, fmt="%d")
-    clocks = stop_time() / TCLK
+    codes, seconds = transistor_codes(run, header, netlist, vdd, vin, start)
     print("mean_code_transistors = %.5f" % np.mean(codes))
     print("cpu_s_transistors = %.1f" % seconds)
-    print("cpu_s_per_clock = %.3f" % (seconds / clocks))
+    print("cpu_s_per_clock = %.3f" % (seconds / (stop_time(start) / TCLK)))
+    if start is FULL_START:
+        return
     raise MeasurementError("the loop model is not built yet")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (MeasurementError, OSError, ValueError, KeyError) as error:
         print("agreement bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -117,17 +117,28 @@ def test_records_of_another_length_fail(model):
 
 
 # TIMING
-def test_start_up_is_the_bench_builds():
-    text = open(os.path.join(ROOT, "benches/rtl/agreement_cosim.v")).read()
-    found = re.findall(r"parameter\s+SETTLE\s*=\s*(\d+)", text)
-    assert found == [str(agreement.STARTUP)]
+def rtl_settle(path):
+    found = re.findall(r"parameter\s+(?:int\s+)?SETTLE\s*=\s*(\d+)", open(os.path.join(ROOT, path)).read())
+    assert len(found) == 1
+    return int(found[0])
 
 
-def test_record_starts_on_a_rising_edge_after_the_settling_codes():
-    edges = (agreement.first_code_edge() - TCLK / 2) / TCLK
+def test_start_ups_are_the_controllers():
+    assert agreement.SHORT_START.clocks == rtl_settle("benches/rtl/agreement_cosim.v")
+    assert agreement.FULL_START.clocks == rtl_settle("rtl/calibration.sv")
+
+
+@pytest.mark.parametrize("start", [agreement.SHORT_START, agreement.FULL_START])
+def test_record_starts_on_a_rising_edge_after_the_settling_codes(start):
+    edges = (agreement.first_code_edge(start) - TCLK / 2) / TCLK
     assert edges == pytest.approx(round(edges))
-    settling = (agreement.first_code_edge() - agreement.conversion_edge()) / TCLK - 1
+    settling = (agreement.first_code_edge(start) - agreement.conversion_edge(start)) / TCLK - 1
     assert settling == pytest.approx(agreement.SETTLE_CODES)
     # the controller counts its start-up from the first rising edge after release
-    first_edge = agreement.conversion_edge() - (agreement.STARTUP - 1) * TCLK
-    assert agreement.TRELEASE < first_edge < agreement.TRELEASE + TCLK
+    first_edge = agreement.conversion_edge(start) - (start.clocks - 1) * TCLK
+    assert start.release < first_edge < start.release + TCLK
+
+
+def test_full_start_up_converts_on_the_72nd_edge_after_release():
+    # release at 600 ns, first rising edge at 625 ns
+    assert agreement.conversion_edge(agreement.FULL_START) == pytest.approx(625e-9 + 71 * TCLK)

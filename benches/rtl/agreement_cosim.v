@@ -1,6 +1,6 @@
 // Product controller with a short start-up, for benches that begin from a settled operating point.
 module agreement_cosim #(
-  parameter SETTLE = 32
+  parameter SETTLE = 4
 ) (
   input  wire [3:0]  in,         // clk rst_n cal_en q_mid
   output wire [14:0] control,    // dump[7:0] done bias_fast ret_dump ret_swap cal int_rst sw_in
