@@ -8,6 +8,9 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import dac_trim  # noqa: E402
+import model as loop_model  # noqa: E402
 from ctsd.sndr import MeasurementError  # noqa: E402
 
 TCLK = 50e-9
@@ -188,28 +191,70 @@ def transistor_codes(run, header, netlist, vdd, vin, start=SHORT_START):
     return codes, seconds
 
 
+# MODEL
+def model_parameters(folder, header, netlist, vdd):
+    """The model bench's parameters at this corner, without its input noise, since the ngspice
+    transient carries no device noise either."""
+    parameters = loop_model.extract(header, netlist, os.path.join(folder, "blocks"), vdd)
+    if "noise_density" not in parameters.items:
+        raise MeasurementError("the model's parameters hold no noise_density")
+    parameters.items["noise_density"] = (0.0, "agreement bench (zero, as in the noiseless transistor transient)")
+    path = os.path.join(folder, "model_parameters.txt")
+    parameters.write(path)
+    return parameters, path
+
+
+def model_codes(folder, parameters_path, vin, seed):
+    """Same start as the transistor run: integrators in reset with the input open until the controller
+    converts, then the settling codes and the record, at the bench's 50 % duty."""
+    if not os.access(loop_model.MODEL, os.X_OK):
+        raise MeasurementError("%s is not built (make model)" % loop_model.MODEL)
+    out = os.path.join(folder, "codes_model.txt")
+    if os.path.exists(out):
+        os.remove(out)
+    arguments = [loop_model.MODEL, "+params=%s" % parameters_path, "+cal_en=0", "+codes=%d" % CODES,
+                 "+settle=%d" % SETTLE_CODES, "+vin_dc=%.9f" % (vin * FULL_SCALE_V), "+seed=%d" % seed,
+                 "+out=%s" % out]
+    done = subprocess.run(arguments, capture_output=True, text=True, cwd=folder)
+    with open(os.path.join(folder, "model.log"), "w") as handle:
+        handle.write(done.stdout + done.stderr)
+    if done.returncode != 0 or "$finish" not in done.stdout + done.stderr:
+        raise MeasurementError("the model run failed, see %s/model.log" % folder)
+    return read_codes(out, CODES)
+
+
 def main(arguments):
     run = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     vin = float(os.environ["SIGNOFF_VIN"])
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     # the product's own start-up, for the check of the short one; transistors alone
     start = FULL_START if arguments == ["--full-start-up"] else SHORT_START
     if arguments and start is SHORT_START:
         raise MeasurementError("unknown arguments %s" % " ".join(arguments))
 
-    codes, seconds = transistor_codes(run, header, netlist, vdd, vin, start)
-    print("mean_code_transistors = %.5f" % np.mean(codes))
+    transistors, seconds = transistor_codes(run, header, netlist, vdd, vin, start)
+    print("mean_code_transistors = %.5f" % np.mean(transistors))
     print("cpu_s_transistors = %.1f" % seconds)
     print("cpu_s_per_clock = %.3f" % (seconds / (stop_time(start) / TCLK)))
     if start is FULL_START:
         return
-    raise MeasurementError("the loop model is not built yet")
+
+    folder = os.path.join(run, "model")
+    os.makedirs(folder, exist_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    parameters, path = model_parameters(folder, header, netlist, os.environ["SIGNOFF_VDD"])
+    model = model_codes(folder, path, vin, seed)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("mean_code_model = %.5f" % np.mean(model))
+    print("cpu_s_model = %.1f" % (after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime))
+    print("error_pct = %.4f" % error_pct(transistors, model))
 
 
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except (MeasurementError, OSError, ValueError, KeyError) as error:
+    except (MeasurementError, loop_model.ModelError, dac_trim.TrimError, OSError, ValueError, KeyError) as error:
         print("agreement bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)
