@@ -142,3 +142,37 @@ def test_record_starts_on_a_rising_edge_after_the_settling_codes(start):
 def test_full_start_up_converts_on_the_72nd_edge_after_release():
     # release at 600 ns, first rising edge at 625 ns
     assert agreement.conversion_edge(agreement.FULL_START) == pytest.approx(625e-9 + 71 * TCLK)
+
+
+# MODEL RUN
+FAKE_MODEL = """#!/bin/sh
+for argument in "$@"; do echo "$argument" >> arguments.txt; done
+out=$(sed -n 's/^+out=//p' arguments.txt)
+{body}
+"""
+
+
+def fake_model(tmp_path, monkeypatch, body):
+    path = tmp_path / "model_tb"
+    path.write_text(FAKE_MODEL.format(body=body))
+    path.chmod(0o755)
+    monkeypatch.setattr(agreement.loop_model, "MODEL", str(path))
+
+
+def test_model_runs_at_the_same_input_and_record(tmp_path, monkeypatch):
+    fake_model(tmp_path, monkeypatch, 'for n in $(seq 128); do echo 4; echo 5; done > "$out"; echo "- Verilog \\$finish"')
+    codes = agreement.model_codes(str(tmp_path), "parameters.txt", -0.3, 7)
+    assert np.mean(codes) == pytest.approx(4.5)
+    arguments = (tmp_path / "arguments.txt").read_text().split()
+    assert "+vin_dc=-0.240000000" in arguments
+    assert "+codes=256" in arguments and "+settle=32" in arguments and "+cal_en=0" in arguments
+    assert "+params=parameters.txt" in arguments and "+seed=7" in arguments
+
+
+@pytest.mark.parametrize("body", ['for n in $(seq 256); do echo 4; done > "$out"; exit 1',
+                                  'echo "- Verilog \\$finish"',
+                                  'for n in $(seq 200); do echo 4; done > "$out"; echo "- Verilog \\$finish"'])
+def test_failed_model_run_fails(tmp_path, monkeypatch, body):
+    fake_model(tmp_path, monkeypatch, body)
+    with pytest.raises((MeasurementError, OSError)):
+        agreement.model_codes(str(tmp_path), "parameters.txt", 0.3, 1)
