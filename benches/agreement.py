@@ -35,8 +35,6 @@ class StartUp:
 SHORT_START = StartUp("build/cosim/agreement/agreement_cosim.so", 4, 0.1e-6, True)
 FULL_START = StartUp("build/cosim/product/calibration_cosim.so", 72, 0.6e-6, False)
 
-OPTIONS = ".include {root}/benches/include/whole_ip_options.sp"
-
 DECK = """DC input on the whole modulator, calibration off
 .include {header}
 .include {netlist}
@@ -67,11 +65,11 @@ Rcal cal_en 0 1k
 
 .model calibration_logic d_cosim simulation="{root}/{library}"
 Xdut inp inn vcm iref clk rst_n cal_en q0 q1 q2 q3 q4 q5 q6 done vdd 0 ctsd_modulator
-{options}
+.include {root}/benches/include/whole_ip_options.sp
 
 .control
 save {saved}
-tran {step} {tstop}
+tran 5n {tstop}
 wrdata record.txt {saved}
 quit
 .endc
@@ -112,14 +110,12 @@ def stop_time(start=SHORT_START):
     return first_code_edge(start) + CODES * TCLK
 
 
-def deck(header, netlist, vin, start=SHORT_START, options=OPTIONS, extra_saved=(), step=5e-9):
+def deck(header, netlist, vin, start=SHORT_START):
     volts = vin * FULL_SCALE_V
-    saved = " ".join(OUTPUTS + list(extra_saved))
     return DECK.format(header=header, netlist=netlist, root=ROOT, library=start.library, tclk=TCLK,
                        release=start.release, vstart="{vdd}" if start.settled else 0,
                        initial=INITIAL if start.settled else "", half_input=volts / 2,
-                       negative_half_input=-volts / 2, options=options.format(root=ROOT), saved=saved, step=step,
-                       tstop=stop_time(start))
+                       negative_half_input=-volts / 2, saved=" ".join(OUTPUTS), tstop=stop_time(start))
 
 
 def run_ngspice(run, name, text):
@@ -244,7 +240,7 @@ def main(arguments):
     folder = os.path.join(run, "model")
     os.makedirs(folder, exist_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    parameters, path = model_parameters(folder, header, netlist, os.environ["SIGNOFF_VDD"])
+    _, path = model_parameters(folder, header, netlist, os.environ["SIGNOFF_VDD"])
     model = model_codes(folder, path, vin, seed)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("mean_code_model = %.5f" % np.mean(model))
