@@ -1108,3 +1108,164 @@ Results of the model bench
    took 100 s: 4 s for the loop deck, 44 s for the DAC deck, 26 s for the
    comparators, 16 s for the noise and 9 s for the eight records, which is
    over the 90 s aimed at.
+
+Agreement of model and transistors
+----------------------------------
+
+The agreement bench (``benches/agreement.py``) holds the whole modulator as
+the modulator bench does, with calibration off and a DC input of vin times
+0.8 V differential about vcm through the 100 Ohm driver. Once the controller
+closes the input switches, the bench drops 32 codes and takes the next 256.
+The loop model then runs at the same input with the parameters of the model
+bench's block simulations at the same corner, and the bench prints
+
+``error_pct = 100 |mean code of transistors - mean code of model| / 7``
+
+beside both means and the CPU time of each side. The model runs without its
+input noise, because the ngspice transient carries no device noise. Both
+records start alike: integrators in reset and the input open until the
+controller converts, then the same 32 codes dropped.
+
+A mean of 256 codes moves in steps of 1/256 code (0.056 % of full scale), and
+two records whose code sequences diverge can differ by a few steps before
+any model error. At tt and vin 0.6 the two records agree in only 138 of
+their 256 codes.
+
+The row's runs gave the figures below (schematic, with the extracted DAC
+array). The tt runs (build/dev/row_all) used the model's first cut, and the
+ss_cold and ff_hot runs (build/dev/row_corners) its later op-amp fit (entry
+on the model parameters at ss_cold). CPU times are user and system seconds
+of the bench's child processes (ngspice and the model), with two runs of
+ours at a time and up to six other runs on the 8 cores.
+
+=======  ====  ===========  =========  =========  ===========  =====  ===========
+Corner   vin   Mean code    Mean code  error_pct  Transistors  s a    Model side
+               transistors  model      (% FS)     CPU (s)      clock  CPU (s)
+=======  ====  ===========  =========  =========  ===========  =====  ===========
+tt       -0.6  1.43359      1.43359    0.000      445          1.51   65
+tt       -0.3  2.46875      2.46875    0.000      440          1.50   67
+tt        0.0  3.50000      3.50000    0.000      449          1.52   77
+tt        0.3  4.53125      4.53125    0.000      450          1.53   74
+tt        0.6  5.56641      5.56641    0.000      464          1.58   83
+ss_cold  -0.6  1.45312      1.46484    0.167      453          1.54   61
+ss_cold  -0.3  2.47656      2.48438    0.112      436          1.48   65
+ss_cold   0.0  3.49609      3.50000    0.056      418          1.42   70
+ss_cold   0.3  4.52344      4.51562    0.112      413          1.40   67
+ss_cold   0.6  5.54688      5.53516    0.167      468          1.59   78
+ff_hot   -0.6  1.43359      1.43750    0.056      377          1.28   63
+ff_hot   -0.3  2.46484      2.46875    0.056      466          1.58   72
+ff_hot    0.0  3.50391      3.50000    0.056      461          1.57   72
+ff_hot    0.3  4.53125      4.53125    0.000      461          1.57   76
+ff_hot    0.6  5.57031      5.56641    0.056      450          1.53   61
+=======  ====  ===========  =========  =========  ===========  =====  ===========
+
+The row is met at every corner, with 0.167 % of full scale at worst
+(ss_cold, vin -0.6 and 0.6). With the merged model the tt model side gave
+the same five means again (build/dev/tt_recheck).
+
+Gate line kicked at start-up
+   In the operating point every output of the controller is low, because
+   d_cosim reports an output only when it changes. The integrators are then
+   out of reset with the input open and all eight cells steered, so both
+   integrators rail, vg1p falls to 0.24 V and the array drains to 0 to
+   0.22 V, with the array devices in triode. When the controller's first
+   outputs arrive (1.1 ns), the array recovers and kicks the filtered gate
+   line vbn up by 22 mV. With 4 start-up clocks vbn was still 2.9 mV above
+   vbl when the filter bypass opened, about 1.4 % of the unit current, and
+   with 40 clocks it took 1.4 us to come within 0.01 mV (tt, diagnostic
+   decks in build/dev/diag and build/dev/diag40).
+
+   The bench now holds the virtual grounds and outputs of both integrators
+   at vdd/2 with ``.ic`` while the operating point is solved. The array
+   stays in saturation, vbn moves by less than 0.2 mV when the controller's
+   outputs arrive, and it ends within 0.04 mV of its operating point once
+   the bypass opens after 4 start-up clocks (tt, build/dev/diagic). The
+   same deck ends 0.03 mV above it at ss_cold and 0.14 mV under it at
+   ff_hot, under 0.1 % of the unit current (build/dev/diagic_corners).
+
+Short start-up against the product's
+   The bench builds the product controller with a start-up of 4 clocks
+   (``benches/rtl/agreement_cosim.v``, made by ``make cosim``) and starts
+   with the supply at its value in the operating point, rst_n rising at
+   0.1 us. A run then holds 294.5 clocks against 372.5 with the product's
+   supply ramp and 72 start-up clocks, and took 46,688 Newton iterations
+   against 59,212 (tt, vin 0.6). The same deck with the product's start-up
+   (the bench's ``FULL_START``, which ``--full-start-up`` runs on the
+   transistors alone) gave a mean code of 5.5703 against 5.5664,
+   one step of 1/256 apart. The product's start-up leaves the gate line
+   0.66 to 0.85 mV low (calibration logic, filtered gate line 100 mV low
+   after start-up), which would raise this mean by about 0.008 code, so
+   the two agree within that and the divergence of the sequences.
+
+Model parameters failed at ss_cold
+   With the model's first cut every ss_cold run stopped in the block
+   simulations ("ota1 fit is 37.7 % off the measured gain"), after its
+   transient. The model bench now fits the op-amp with its zero on a grid,
+   and the same runs pass (build/dev/row_corners).
+
+Transistor gain 0.5 % above the model's at ss_cold
+   At ss_cold the transistors' mean lies further from mid-scale than the
+   model's at all four non-zero inputs, by 0.008 to 0.012 code, which is
+   0.5 to 0.8 % of the distance. With r_in of 9.01 kOhm and a mean unit of
+   13.07 uA at code 64 the model gives 2.037 codes from mid-scale at vin
+   0.6, and the transistors 2.047. The gate line is not the cause (entry
+   on the kick at start-up). Both of these model figures are taken at DC or
+   small signal, so the charge that a cell delivers when it switches between
+   the virtual grounds, and the large-signal resistance of the input
+   switches at their low overdrive there, are the candidates. Neither was
+   measured, and the row holds with 0.167 %.
+
+Bypass moves the mean code
+   Looser simulator settings were tried on 40 codes at tt and vin 0.3, with
+   the deck's earlier start-up of 32 clocks and no ``.ic`` (runs
+   build/dev/exp/short_*). Every row has reltol 1e-4, xtrtol 140, chgtol
+   1e-12 and no bypass unless it says otherwise.
+
+   ==================================  ========  ==========  ========  ==========
+   Settings                            Mean of   Transient   Accepted  ms an
+                                       40 codes  iterations  points    iteration
+   ==================================  ========  ==========  ========  ==========
+   whole-IP settings                   4.525     17152       3092      8.7
+   reltol 1e-3, xtrtol 14              4.525     16201       3086      9.7
+   xtrtol 300                          4.525     16515       2986      8.6
+   chgtol 1e-11                        4.525     16499       2984      8.7
+   bypass                              4.750     17740       3100      6.9
+   bypass, reltol 1e-3, xtrtol 14      4.750     16998       3099      6.8
+   bypass, vntol 1e-9                  4.725     17497       3087      5.5
+   bypass, vntol 1e-9, abstol 1e-15    4.725     17573       3083      6.5
+   ==================================  ========  ==========  ========  ==========
+
+   The time points are set by the clock source's breakpoints and the step's
+   regrowth after each of them, not by the truncation error, so reltol,
+   xtrtol and chgtol change the iterations by 6 % at most. Bypass cuts the
+   time of an iteration by a fifth or more but moves the mean by 0.20 to 0.23
+   code (2.9 to 3.2 % of full scale), even with vntol at 1e-9, which is ten
+   times the row's limit. The times of an iteration come from a shared machine and
+   scatter by about a tenth. The bench keeps the whole-IP settings
+   (``benches/include/whole_ip_options.sp``), so no looser setting needed
+   its accuracy check against them.
+
+Cost over its share
+   A run holds 294.5 clocks of the whole IP and the model bench's block
+   simulations. The transient took 350 s at tt and vin 0.6 beside one other
+   run of ours (1.19 s a clock, build/dev/exp/short4_0.6), and 377 to 468 s
+   in the row's runs (1.28 to 1.59 s a clock). The block simulations took
+   55 to 83 s (loop deck 2 s, DAC deck 31 s, comparators 12 s and the noise
+   deck 9 s at tt), and the model's record under 0.01 s.
+
+   The 15 runs of the row came to 128 CPU-minutes (results table),
+   against the 50 aimed at, so the cost is not met. What was done and
+   measured:
+
+   - The short start-up saved 21 % of the iterations of a run (entry
+     above).
+   - reltol, xtrtol and chgtol saved 6 % of the iterations at most, and
+     bypass is wrong for this figure (entry above).
+
+   The 288 clocks of settling codes and record are fixed, so the row
+   reaches 50 CPU-minutes only at about 0.6 s a clock. The quiet part of a
+   clock holds 3 of its 27 time points, so a larger step limit, not tried
+   here, cannot give that. The block simulations are the same for the five
+   inputs of a corner, but benches share no results, so each run repeats
+   them. The noise deck among them serves a parameter that this bench sets
+   to zero.
