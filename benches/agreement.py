@@ -66,6 +66,9 @@ Rcal cal_en 0 1k
 .model calibration_logic d_cosim simulation="{root}/{library}"
 Xdut inp inn vcm iref clk rst_n cal_en q0 q1 q2 q3 q4 q5 q6 done vdd 0 ctsd_modulator
 .include {root}/benches/include/whole_ip_options.sp
+* Device bypass is on in this deck alone. Over the 256 codes at tt it left every mean within one step
+* of 1/256 code of the deck without it, and it saves a quarter of the run.
+.option bypass=1
 
 .control
 save {saved}
@@ -191,10 +194,10 @@ def transistor_codes(run, header, netlist, vdd, vin, start=SHORT_START):
 def model_parameters(folder, header, netlist, vdd):
     """The model bench's parameters at this corner, without its input noise, since the ngspice
     transient carries no device noise either."""
-    parameters = loop_model.extract(header, netlist, os.path.join(folder, "blocks"), vdd)
-    if "noise_density" not in parameters.items:
-        raise MeasurementError("the model's parameters hold no noise_density")
-    parameters.items["noise_density"] = (0.0, "agreement bench (zero, as in the noiseless transistor transient)")
+    parameters = loop_model.extract(header, netlist, os.path.join(folder, "blocks"), vdd, noise=False)
+    if "noise_density" in parameters.items:
+        raise MeasurementError("the model's extraction ran its .noise deck, which this bench skips")
+    parameters.set("noise_density", 0.0, "agreement bench (zero, as in the noiseless transistor transient)")
     path = os.path.join(folder, "model_parameters.txt")
     parameters.write(path)
     return parameters, path

@@ -486,14 +486,16 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def extract(header, netlist, folder, vdd):
-    """Every model parameter from the block simulations at the corner and seed of header."""
+def extract(header, netlist, folder, vdd, noise=True):
+    """Every model parameter from the block simulations at the corner and seed of header. Without
+    noise the .noise deck is skipped and noise_density is left for the caller to set."""
     parameters = Parameters()
     folder = os.path.abspath(folder)
     steps = (("loop", loop_parameters, (header, netlist, os.path.join(folder, "loop"), vdd)),
              ("dac", dac_parameters, (header, netlist, os.path.join(folder, "dac"), vdd)),
-             ("comparators", comparator_parameters, (header, netlist, os.path.join(folder, "comparators"), vdd)),
-             ("noise", noise_parameters, (header, netlist, os.path.join(folder, "noise"))))
+             ("comparators", comparator_parameters, (header, netlist, os.path.join(folder, "comparators"), vdd)))
+    if noise:
+        steps += (("noise", noise_parameters, (header, netlist, os.path.join(folder, "noise"))),)
     for name, step, arguments in steps:
         start = cpu_seconds()
         step(parameters, *arguments)

@@ -1236,7 +1236,8 @@ ota1_*, ota2_*      loop deck: ota1 in its integrator, loop broken at its output
 cell0_leg0 to       dac_trim deck: the leg currents of each cell fitted to its
 cell6_leg8,         search points, the reference cell, the return with all cells
 cell7_current,      dumped, and a transient of cell 0 switched by its code
-return_*, dac_delay
+return_p to _b,
+dac_delay
 comp0 to comp6      comparator deck: the comparator bench's search, run for all
 offset and delay    seven comparators from below
 noise_density       noise deck: the noise bench's first sweep in five points a
@@ -1423,9 +1424,9 @@ Transistor gain 0.5 % above the model's at ss_cold
    switches at their low overdrive there, are the candidates. Neither was
    measured, and the row holds with 0.167 %.
 
-Bypass moves the mean code
-   Looser simulator settings were tried on 40 codes at tt and vin 0.3, with
-   the deck's earlier start-up of 32 clocks and no ``.ic`` (runs
+Device bypass and the mean code
+   Looser simulator settings were first tried on 40 codes at tt and vin 0.3,
+   with the deck's earlier start-up of 32 clocks and no ``.ic`` (runs
    build/dev/exp/short_*). Every row has reltol 1e-4, xtrtol 140, chgtol
    1e-12 and no bypass unless it says otherwise.
 
@@ -1446,12 +1447,31 @@ Bypass moves the mean code
    The time points are set by the clock source's breakpoints and the step's
    regrowth after each of them, not by the truncation error, so reltol,
    xtrtol and chgtol change the iterations by 6 % at most. Bypass cuts the
-   time of an iteration by a fifth or more but moves the mean by 0.20 to 0.23
-   code (2.9 to 3.2 % of full scale), even with vntol at 1e-9, which is ten
-   times the row's limit. The times of an iteration come from a shared machine and
-   scatter by about a tenth. The bench keeps the whole-IP settings
-   (``benches/include/whole_ip_options.sp``), so no looser setting needed
-   its accuracy check against them.
+   time of an iteration by a fifth or more. With bypass the 40-code mean
+   moved by 0.20 to 0.23 code, but a mean of 40 codes also moves by that
+   much when two code sequences merely diverge, because the end states of
+   the integrators differ by a code or more over 40 codes. The test was
+   therefore repeated on the bench's own 256 codes at all five inputs at tt
+   (run build/agb of a copy with bypass, against build/dev/row_all):
+
+   ====  =============  ===========  ==============
+   vin   Without        With         CPU of the
+         bypass         bypass       transient (s)
+   ====  =============  ===========  ==============
+   -0.6  1.43359        1.42969      286
+   -0.3  2.46875        2.46875      283
+    0.0  3.50000        3.50000      314
+    0.3  4.53125        4.53516      307
+    0.6  5.56641        5.56641      311
+   ====  =============  ===========  ==============
+
+   Every mean is within one step of 1/256 code (0.056 % of full scale), the
+   resolution of the figure, so the bench runs with bypass. Its transient
+   took 0.96 to 1.07 s a clock there, against 1.50 to 1.58 s in the row's
+   runs without it (three runs of this test at a time against two).
+   The calibration bench found bypass equally harmless for its comparisons
+   (device bypass in the calibration bench), while the modulator bench keeps
+   it off for its distortion.
 
 Cost over its share
    A run holds 294.5 clocks of the whole IP and the model bench's block
@@ -1461,19 +1481,19 @@ Cost over its share
    55 to 83 s (loop deck 2 s, DAC deck 31 s, comparators 12 s and the noise
    deck 9 s at tt), and the model's record under 0.01 s.
 
-   The 15 runs of the row came to 128 CPU-minutes (results table),
-   against the 50 aimed at, so the cost is not met. What was done and
-   measured:
+   The 15 runs of the row came to 128 CPU-minutes without bypass (results
+   table), against the 50 aimed at. What was done and measured:
 
    - The short start-up saved 21 % of the iterations of a run (entry
      above).
-   - reltol, xtrtol and chgtol saved 6 % of the iterations at most, and
-     bypass is wrong for this figure (entry above).
+   - reltol, xtrtol and chgtol saved 6 % of the iterations at most.
+   - Device bypass, taken later, cuts the transient by about a quarter
+     (entry above), and the model side now skips the .noise deck, whose
+     only parameter this bench sets to zero.
 
    The 288 clocks of settling codes and record are fixed, so the row
    reaches 50 CPU-minutes only at about 0.6 s a clock. The quiet part of a
    clock holds 3 of its 27 time points, so a larger step limit, not tried
    here, cannot give that. The block simulations are the same for the five
    inputs of a corner, but benches share no results, so each run repeats
-   them. The noise deck among them serves a parameter that this bench sets
-   to zero.
+   them. The row's cost in CI is given in the README.

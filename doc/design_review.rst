@@ -153,7 +153,7 @@ each fault.
        and a correct pair with a half-LSB DNL step could read 2.
      - high
      - code_error_lsb is taken in current: DC points of cells 0 and 6 at
-       their SAR codes, |I6(SAR6) - I0(SAR0)| over the measured mean step.
+       their SAR codes, ``|I6(SAR6) - I0(SAR0)|`` over the measured mean step.
        The check build of the controller calibrates those two cells alone.
      - ``calibration``, whose bench also prints each cell's SAR code, DC best
        code, their difference and v2 at the last read edge.
