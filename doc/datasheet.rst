@@ -82,7 +82,9 @@ Every row of the specification is listed below with its worst figure over the
 corners, temperatures and mismatch samples that the row names. The table is
 generated from signoff runs by ``make plots`` (or ``make spec-table`` for the
 table alone), and the list under each table names the run that gave each row.
-A row that the named runs did not measure reads not measured.
+A row that the named runs did not measure reads not measured. The table and
+plots below come from the CI run of commit 93491f6 (a fresh clone, 21 December
+2026), whose folders the generated file names.
 
 The source column gives what was simulated:
 
@@ -253,10 +255,12 @@ Reference current
 
 Clock and reset
    The duty of the clock must stay within 50 +-2 %, because the falling edge
-   times the DAC. The benches ramp the supply in 0.5 us and release rst_n at
-   0.6 us. The 72 start-up clocks then let the DAC gate line settle before
-   the first comparison, so rst_n must not rise before the supply and iref
-   are up.
+   times the DAC. The modulator bench ramps the supply in 0.5 us and
+   releases rst_n at 0.6 us. The 72 start-up clocks then let the DAC gate
+   line settle before the first comparison, so rst_n must not rise before
+   the supply and iref are up. The calibration and agreement benches start
+   from a settled operating point with a bench build of the controller whose
+   start-up is 4 clocks.
 
 Drift after calibration
    The trims are taken once, at the temperature of power-up. A trim made cold
@@ -281,6 +285,13 @@ other blocks are simulated from their schematics.
 Open items
 ----------
 
-A row that reads missed or not measured in the tables above is open, and the
-project's pending list gives the reason for each. Stretch rows are printed and
-gate nothing.
+Every binding row is met in that CI run. Two items stay
+open:
+
+- The stretch row sndr_stretch reads 72.4 dB against 74 dB (model, ff_hot,
+  RC 1.2). The ideal loop itself reads 72.6 dB at RC 1.2, so the row needs
+  other loop coefficients. Stretch rows are printed and gate nothing.
+- The dac_match row of the drawn array's own configuration is on the
+  project's pending list, because signoff reports it unmeasured while the
+  cells beside the array are not drawn. The same row in the modulator
+  configuration, on the same extracted array, is met.

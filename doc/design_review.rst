@@ -4,8 +4,9 @@ Design review
 The plan was reviewed by reading, before any circuit existed, against the
 specification alone. Each fault below came with a worked failing case. A second
 reading of the plan later added two cases, listed at the end. The last column
-names the row or run of this project that covers the fault; a row that is not
-built yet is on the pending list.
+names the row or run of this project that covers the fault. Every row named
+there was run in the CI run of commit 93491f6 (README, Results), which gives
+its figure, and met there; a run outside CI is named where it stands.
 
 Serious faults
 --------------
@@ -23,8 +24,8 @@ Serious faults
      - high
      - b lowered from 0.87 to 0.80; both op-amps aim at 100 MHz loaded UGF at
        125 C; the model takes the measured lags.
-     - ``main`` at ff_hot; ``ota1_ugf``; ``ota2_ugf``; ``sndr`` (model,
-       pending).
+     - ``main`` at ff_hot; ``ota1_ugf``; ``ota2_ugf``; ``sndr`` (model, at
+       every corner with RC at 0.8, 1.0 and 1.2 of nominal).
    * - DAC flicker noise. Units sized for 0.4% matching carry 26 to 46 uV of
        in-band flicker, worst at -40 C.
      - high
@@ -174,8 +175,9 @@ each fault.
      - medium
      - Swing and stability hold over RC 0.73 to 1.33; b of the second
        integrator lowered to 0.65 and v2 scaled with the ladder.
-     - ``make crossings``, which runs the modulator bench at both RC ends;
-       its figures are in the design notes.
+     - ``make crossings``, which runs the modulator bench at both RC ends
+       (run build/crossings of the corners work, outside CI); its figures
+       are in the design notes.
    * - A crossing as a corner of the configuration would run every row
        without a corner list there too.
      - medium

@@ -8,10 +8,13 @@ the seven feedback DAC cells, so a start-up calibration trims each of them again
 reference cell through the loop filter itself and reads the result on the middle
 comparator.
 
-The design is a first cut at transistor level on the SKY130 kit. Every analog block is
-a hand-written SPICE subcircuit, the calibration controller is synthesisable
-SystemVerilog that runs inside ngspice through d_cosim and Verilator, and nothing ideal
-stands in or between the blocks.
+Every analog block is a hand-written SPICE subcircuit on the SKY130 kit, and nothing
+ideal stands in or between the blocks. The DAC array is drawn and simulated from its
+extracted layout. The calibration controller is synthesisable SystemVerilog that runs
+inside ngspice through d_cosim and Verilator, and goes through the kit's OpenROAD flow.
+A real-number SystemVerilog model of the loop, with its parameters taken from block
+simulations at each corner, carries the long records, and an agreement bench holds it to
+the transistors.
 
 ## Block diagram
 
@@ -44,6 +47,7 @@ scaled together by 0.85, so the thresholds sit at 0, +-0.136, +-0.272 and +-0.40
 | dac_cell, dac_array, cm_return | cells/dac_*.spice, cells/cm_return.spice | cascode, steering, 7-bit steered trim, retiming latches; main sources (drawn); return |
 | bias, clockgen | cells/bias.spice, cells/clockgen.spice | mirrors from iref, gate-line filter, vcm divider; clock buffer |
 | calibration | rtl/calibration.sv, rtl/cal_compare.sv | start-up trim controller |
+| loop model | model/ctsd_loop.sv, model/model_tb.sv | real-number loop with the controller, parameters from a file |
 
 ## Ports
 
@@ -61,60 +65,90 @@ scaled together by 0.85, so the thresholds sit at 0, +-0.136, +-0.272 and +-0.40
 
 ## Results
 
-Every figure below is from one `.ci/run` on a fresh clone of commit 0257b95, the merge of
-the bench run-time work (CI run of 20 December 2026, folder build/signoff/ of that clone), the worst over the corners, temperatures and samples that the row names. The corners
+Every figure below is from one `.ci/run` on a fresh clone of commit 93491f6 (CI run of
+21 December 2026, folder build/signoff/ of that clone), the worst over the corners,
+temperatures and samples that the row names. A second CI run on 165009f, which changes only
+the number of runs that CI starts at a time, gave the CPU figures under Run time. The corners
 are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high) and ff_hot (ff, 1.9 V,
-125 C, res and cap low). Netlists: every block from its schematic with estimated wire loads,
-except the DAC array, which benches that hold it simulate from its extracted netlist.
+125 C, res and cap low). The source column says what was simulated: the transistor
+schematics with estimated wire loads and the DAC array from its extracted layout
+("extracted array"), the real-number model with parameters from those netlists ("model"),
+the RTL, or the routed controller.
 
-| Row | Limit | Figure | Bench | Worst at | Status |
-|---|---|---|---|---|---|
-| main_tt | >= 70 dB | 82.7 dB | modulator (sinc3 SNDR, -3 dBFS, 1 cycle in 512 codes) | tt | met |
-| main | >= 70 dB | 76.4 dB (82.7 at tt, 82.9 at ff_hot) | modulator | ss_cold | met |
-| power | <= 6.5 mW | 4.67 mW | modulator (supply current while converting) | tt | met |
-| ota1_gain | >= 50 dB | 52.4 dB | ota1 (worst of conversion, calibration, reset) | ff_hot, 125 C | met |
-| ota1_ugf | >= 60 MHz | 116.0 MHz | ota1 | ff_hot, 125 C | met |
-| ota1_pm | >= 55 deg | 64.6 deg | ota1 | ff_hot, 125 C | met |
-| ota1_cm_pm | >= 45 deg | 59.6 deg | ota1 | ff_hot, 125 C | met |
-| ota2_ugf (project row) | >= 100 MHz | 123.8 MHz | ota2 (loaded by the quantizer) | tt, 125 C | met |
-| ota2_pm | >= 45 deg | 57.9 deg | ota2 | ff_hot, 125 C | met |
-| ota2_cm_pm | >= 45 deg | 52.1 deg | ota2 | ff_hot, 125 C | met |
-| comparator_offset | sigma <= 6 mV | 4.17 mV | comparator, 30 samples | ss_cold | met |
-| comparator_offset_outer | sigma <= 6 mV | 4.33 mV | comparator, 30 samples | ss_cold | met |
-| noise | <= 35 uV | 31.4 uV (.noise estimate) | noise (DAC at code 7, bias from the iref pin) | ss_cold, 125 C | met |
-| dac_match | <= 0.08 % | 0.030 % | dac_trim, 8 samples, extracted array | ff_hot | met |
-| dac_untrimmed (stretch) | <= 3 % | 0.29 % | dac_trim, 8 samples | ss_cold | met |
-| calibration | <= 1 LSB | 0.69 LSB | calibration (whole IP, d_cosim), 2 samples | tt | met |
-| sndr, sndr_stretch, sndr_uncalibrated | >= 68, 74, 60 dB | not built | model | | pending |
-| agreement | <= 0.3 % FS | not built | agreement | | pending |
-| logic_bench, logic_reset, flow_* | | not built | logic, flow | | pending |
+| Row | Limit | Figure | Bench | Worst at | Source | Status |
+|---|---|---|---|---|---|---|
+| sndr | >= 68 dB | 72.4 dB | model, worst of the measured RC and 0.8, 1.0, 1.2 of nominal, 3 samples | ff_hot sample 3 (RC 1.2) | model | met |
+| sndr_stretch (stretch) | >= 74 dB | 72.4 dB | model | ff_hot sample 3 | model | missed, printed |
+| sndr_uncalibrated (stretch) | >= 60 dB | 66.0 dB | model, calibration off | ss_cold sample 3 | model | met |
+| agreement | <= 0.3 % FS | 0.112 % | agreement, 256 codes at five DC inputs | ss_cold and ff_hot | model and extracted array | met |
+| main_tt | >= 70 dB | 82.7 dB | modulator (sinc3 SNDR, -3 dBFS, 1 cycle in 512 codes) | tt | extracted array | met |
+| main | >= 70 dB | 76.4 dB (82.7 at tt, 82.9 at ff_hot) | modulator | ss_cold | extracted array | met |
+| power | <= 6.5 mW | 4.67 mW | modulator (supply current while converting) | tt | extracted array | met |
+| dac_match | <= 0.08 % | 0.030 % | dac_trim, 8 samples | ff_hot | extracted array | met |
+| dac_untrimmed (stretch) | <= 3 % | 0.29 % | dac_trim, 8 samples | ss_cold | extracted array | met |
+| calibration | <= 1 LSB | 0.69 LSB | calibration (whole IP, d_cosim), 2 samples | tt sample 2 | extracted array | met |
+| comparator_offset | sigma <= 6 mV | 4.17 mV | comparator, 30 samples | ss_cold | schematic | met |
+| comparator_offset_outer | sigma <= 6 mV | 4.33 mV | comparator, 30 samples | ss_cold | schematic | met |
+| ota1_gain | >= 50 dB | 52.4 dB | ota1 (worst of conversion, calibration, reset) | ff_hot, 125 C | schematic | met |
+| ota1_ugf | >= 60 MHz | 116.0 MHz | ota1 | ff_hot, 125 C | schematic | met |
+| ota1_pm | >= 55 deg | 64.6 deg | ota1 | ff_hot, 125 C | schematic | met |
+| ota1_cm_pm | >= 45 deg | 59.6 deg | ota1 | ff_hot, 125 C | schematic | met |
+| ota2_ugf (project row) | >= 100 MHz | 123.8 MHz | ota2 (loaded by the quantizer) | tt, 125 C | schematic | met |
+| ota2_pm | >= 45 deg | 57.9 deg | ota2 | ff_hot, 125 C | schematic | met |
+| ota2_cm_pm | >= 45 deg | 52.1 deg | ota2 | ff_hot, 125 C | schematic | met |
+| noise | <= 35 uV | 31.4 uV (.noise estimate) | noise (DAC at code 7, bias from the iref pin) | ss_cold, 125 C | schematic | met |
+| logic_bench | 0 failures | 0 | logic (controller around the model, Icarus, 3 cases) | | RTL | met |
+| logic_reset | 0 unknowns | 0 | logic (reset at each step of the sequence, Icarus) | | RTL | met |
+| flow_violations | 0 | 0 | flow (OpenROAD, sky130hd, routed, KLayout DRC) | | routed layout | met |
+| flow_setup | >= 0 ns | 16.37 ns | flow, 20 MHz, 5 % derate | slow corner | routed layout | met |
+| flow_hold | >= 0 ns | 0.098 ns | flow | slow corner | routed layout | met |
 
-The drawn array's own configuration (signoff/dac_array.toml) passes DRC, LVS (33 devices,
-10 ports), array_centroid (0 um), array_orientation (0), array_dummies (0) and
-array_drain_cap (0.46 %), and its layout fault is caught by array_centroid. Its dac_match
-row (0.030 %) is listed as open with a reason that starts with 'tool:': signoff reports it
-unmeasured while the DAC cells, return and bias beside the array are not drawn.
+The modulator configuration ends SIGNOFF PASS, with its three planted faults caught. The
+drawn array's own configuration (signoff/dac_array.toml) passes DRC, LVS, array_centroid
+(0 um), array_orientation (0), array_dummies (0) and array_drain_cap (0.46 %), and its layout
+fault is caught by array_centroid. It ends SIGNOFF OPEN only because its dac_match row
+(0.030 %) is listed as open with a reason that starts with 'tool:': signoff reports it
+unmeasured while the DAC cells, return and bias beside the array are not drawn, and the same
+row of the modulator configuration, on the same extracted array, stands in.
+
+The sndr_stretch row is missed in 7 of 9 runs (72.4 to 75.1 dB). The ideal loop with ideal
+cells, no offsets and fast op-amps reads 72.6 dB at RC 1.2 (design notes, loop model), so
+the 74 dB are out of reach of this loop's coefficients at the high RC end, and no attempt to
+reach them was made. The row is a stretch row and gates nothing.
 
 Beside the rows, the benches print:
 
+- model: each RC case of each run; the calibrated codes sit 6 to 10 codes under the best codes
+  of the cells, together, which is the common offset of the trim path, and within about 1 LSB
+  of each other; peak v1 and v2 of 0.20 and 0.30 V a side at RC 0.8.
+- agreement: 0.000 to 0.056 % at tt, 0.000 to 0.112 % at ss_cold and 0.056 to 0.112 % at
+  ff_hot, in steps of one code in 256 (0.056 %).
 - modulator: peak v1 and v2 from vcm, 0.13 and 0.26 V a side at tt, 0.10 and 0.23 V at
   ss_cold, 0.27 and 0.34 V at ff_hot, inside the plan's 0.45 V.
 - dac_trim: the worst DNL of the trim over 8 samples, 0.36, 0.41 and 0.33 LSB at tt,
   ss_cold and ff_hot; an LSB of 0.048 to 0.055 % of the unit over a range of 6.1 to 6.9 %.
 - calibration: each cell's SAR code less its DC best code, -3 to +19 (the common offset of
   the trim path, which the figure in current cancels), and v2 at each cell's last read edge,
-  -5.3 to +7.6 mV.
+  -4.9 to +7.8 mV.
+- flow: setup slack 16.37 ns slow and 20.29 ns fast, hold slack 0.098 ns slow and 0.144 ns
+  fast.
 
 The plan's tone of 3 cycles in 512 codes reads 81.5 dB at tt with the same deck (the deck of
-`make modulator-3cycle`, run build/dev/opts/full_r1_c3). The ss_cold record fell from 81.4 to
-76.4 dB with the bench's slower clock edges; the design notes (step regrowth after the clock
-corners) give the records under each setting.
-The crossed corners (`make crossings`, outside CI) are in the design notes: every block
-works there, and ota1_gain reads 49.4 dB at fs and 125 C, a listed miss.
+`make modulator-3cycle`, run build/dev/opts/full_r1_c3). The crossed corners
+(`make crossings`, outside CI) are in the design notes: every block works there, and
+ota1_gain reads 49.4 dB at fs and 125 C, a listed miss.
 
-Pending: the loop model and its rows, the logic bench, reset test and flow, and the planted
-faults of the model and the logic. The full list, with reasons, is signoff/pending, which CI
-prints.
+Planted faults, each a patch applied to a copy by signoff:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| tests/faults/ota1_miller_swapped.patch | ota1's Miller capacitors tied to the opposite outputs | ota1_pm |
+| tests/faults/rz2_short.patch | Rz2 drawn at Rz1's length | sndr (model) |
+| tests/faults/cal_interval_late.patch | interval counter one clock late | logic_bench |
+| tests/faults/dac_array_segments_swapped.patch | two segments of the array swapped | array_centroid |
+
+The only pending row is the 'tool:' row above; signoff/pending holds it with its reason,
+and CI prints it.
 
 ## Layout
 
@@ -131,9 +165,10 @@ configuration simulates the extracted array beside their schematics.
 
 ## Running it
 
-The project needs these tools. ngspice 45, Verilator, Icarus Verilog and `signoff` come
-with the machine; the Makefile installs the Debian packages (make, g++, python3-numpy,
-python3-pytest) that it uses.
+The project needs these tools. ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with
+its flow scripts ($FLOW_HOME), Magic, Netgen, KLayout and `signoff` come with the machine;
+the Makefile checks for them and installs the Debian packages (make, g++, python3-numpy,
+python3-pytest, and python3-matplotlib for the plots) that it uses.
 
 - `signoff` is the project's sign-off command. Only a last line of SIGNOFF PASS is signed
   off; SIGNOFF OPEN means that everything that failed is on the pending list
@@ -147,7 +182,16 @@ make modulator          # the whole modulator at the typical corner, figures on 
 ```
 
 `make modulator CORNER=ss_cold` runs another corner. `make test` builds the d_cosim
-libraries and runs the RTL smoke test and the unit tests alone.
+libraries and the model, and runs the RTL smoke test and the unit tests alone. Other
+targets:
+
+| Target | Does |
+|---|---|
+| `make model` | builds the loop model with the controller (Verilator and Icarus) |
+| `make logic`, `make reset-test` | the controller's bench around the model and its reset test |
+| `make flow` | the controller through the OpenROAD flow, about 6 CPU-minutes |
+| `make plots SIGNOFF_RUN=...` | the datasheet's row table and plots from a CI run's folder |
+| `make crossings` | the crossed corners, outside CI |
 
 ## Run time
 
