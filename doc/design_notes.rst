@@ -1034,6 +1034,33 @@ Short start-up of the calibration bench
    one step up on its last bit, where v2 at the read edge was 0.8 mV, a fifth
    of a step, so code_error_lsb read 0.59 instead of 0.38 LSB.
 
+CI over its CPU budget
+   With the model, agreement, logic and flow benches in it, CI must stay within
+   240 CPU-minutes so that a 2-core machine ends it within 120 minutes. The CI
+   run of 93491f6 took 308.0 CPU-minutes and 59 minutes of wall time on 8
+   cores, so the budget is not met. The agreement row took 115 of them (97 in
+   its 15 transients of 294.5 clocks at 1.16 to 1.50 s a clock, 17 in the
+   model bench's block simulations that each run repeats), the calibration
+   runs about 56 and the modulator runs about 45. What was tried:
+
+   - Device bypass in the calibration and agreement decks (entries above and
+     in the agreement section), about a quarter off each of their runs.
+   - A start-up of 4 clocks from a settled operating point in both decks, 16
+     and 21 % fewer clocks a run.
+   - Four runs at a time in place of eight, on the belief that eight runs
+     share the memory bus badly (a second CI run on 165009f with ``-j 4``).
+     The agreement's transients took 334 to 367 s at tt and 383 to 387 s at
+     ss_cold, against 365 to 372 and 406 to 440 s with eight at a time, 6
+     to 8 % less, while the wall time grew. CI keeps signoff's own
+     parallelism.
+
+   Not tried yet: an agreement model side that runs only what a DC mean
+   needs (the loop deck and the cells at mid code, about 10 s in place of
+   about 70 s a run), and fewer devices in the static trim legs of the DAC
+   cells, which are 432 of the 1,142 MOS devices of the whole IP (a
+   diagnostic copy without them took 127 against 205 s, entry on the step
+   regrowth after the clock corners).
+
 Calibration logic
 -----------------
 

@@ -80,7 +80,8 @@ Serious faults
      - A second configuration of kind analog holds dac_array alone.
      - The configuration of the drawn array (kind analog): DRC, LVS and
        ``dac_match`` on the extracted array.
-   * - CI time. The locked rows imply about 300 CPU-minutes at 1.3 s a clock.
+   * - CI time. The locked rows imply about 300 CPU-minutes at 1.3 s a clock
+       (308.0 in the CI run of 93491f6, over its budget).
      - medium
      - The model sweeps RC inside one run; faults aim at short benches; the
        cost a clock is measured on the first circuit.
@@ -166,9 +167,13 @@ each fault.
        cut: chgtol 1e-12 and 1 ns clock edges, 43 % fewer Newton iterations a
        clock (design notes, cost of a clock and step regrowth after the clock
        corners); shorter comparator searches and dac_trim operating points
-       that start near their solution (design notes, bench run time). CI took
-       148.3 CPU-minutes, within 150 but over the 120 aimed at.
-     - The CPU-minutes by bench and the whole CI time in the README.
+       that start near their solution (design notes, bench run time); device
+       bypass and a 4-clock start-up from a settled operating point in the
+       calibration and agreement decks. Not met: with the model and agreement
+       rows the CI run of 93491f6 took 308.0 CPU-minutes against 240 (design
+       notes, CI over its CPU budget).
+     - The CPU-minutes by bench and the whole CI time in the README (CI run
+       of 93491f6).
    * - Crossed corners leave the analysed RC range: RC 0.73 at ss, -40 C with
        low passives and 1.33 at ff, 125 C with high passives, against 0.8 to
        1.2, while the first circuit overloaded at 0.8.

@@ -195,41 +195,52 @@ targets:
 
 ## Run time
 
-The whole-IP decks (modulator, calibration) run ngspice with KLU, no device bypass, reltol
-1e-4, xtrtol 140 and chgtol 1e-12 (benches/include/whole_ip_options.sp), and the bench's
-clock has 1 ns edges (benches/include/ip_stimulus.sp). Bypass and reltol 1e-3 left a second
-harmonic of the simulator's own in the records (design notes, simulator settings). Most time
-points of a clock were spent in regrowing the step after each corner of the clock source,
-and chgtol and the slower edge cut that (design notes, step regrowth after the clock
-corners). The whole tt record now takes 153 Newton iterations and 28 time points a clock,
-against about 268 and 50 before. An iteration of the whole IP (1,142 MOS devices and the
-d_cosim controller) costs about 9 ms, so a clock costs 1.3 s alone on the machine and 1.5 s
-beside six other runs (runs build/dev/opts/alone_r1 and full_r1_c1), against the 1.0 s aimed
-at.
+The whole-IP decks run ngspice with KLU, reltol 1e-4, xtrtol 140 and chgtol 1e-12
+(benches/include/whole_ip_options.sp), and the bench's clock has 1 ns edges
+(benches/include/ip_stimulus.sp). Most time points of a clock were spent in regrowing the step
+after each corner of the clock source, and chgtol and the slower edge cut that (design notes,
+step regrowth after the clock corners). The modulator deck keeps device bypass off, because
+bypass raises a second harmonic of the simulator's own at ss_cold. The calibration and
+agreement decks turn it on, since it left their comparisons and mean codes unchanged, and they
+start from a settled operating point with a 4-clock start-up build of the controller (design
+notes, device bypass in the calibration bench, short start-up of the calibration bench, and
+agreement of model and transistors). A whole-IP clock costs 1.0 to 1.6 s of CPU, depending
+on the corner and on how many runs share the machine.
 
-The CI run named under Results took 31 minutes of wall time on 8 cores and 148.3 CPU-minutes
-(146.4 user, 1.9 system, as `times` at the end of .ci/run prints them). By bench, from the
-start and end of each run's log (one thread a run, eight runs on eight cores, while up to
-two runs of other work shared the machine, so these wall minutes add up to more than the
-CPU-minutes):
+The CI run named under Results took 59 minutes of wall time on 8 cores and 308.0
+CPU-minutes (303.7 user, 4.3 system, as `times` at the end of .ci/run prints them), with the
+machine to itself. By bench, from the start and end of each run's log (one thread a run,
+eight runs on eight cores):
 
 | Bench | Runs | Minutes | Longest run (min) |
 |---|---|---|---|
-| calibration | 6 | 81.8 | 14.8 |
-| modulator | 3 | 38.5 | 13.6 |
-| comparator | 90 | 16.3 | 0.3 |
-| dac_trim (modulator configuration) | 24 | 10.6 | 0.8 |
-| dac_trim (dac_array configuration) | 24 | 11.4 | 0.8 |
-| noise | 6 | 9.1 | 1.8 |
-| ota1, ota2 | 12 | 3.6 | 0.9 |
-| unit tests, RTL, layout, faults, DRC, LVS | | about 3 | |
+| agreement | 15 | 136.7 (115 of CPU: 97 transistors, 17 block simulations) | 10.2 |
+| calibration | 6 | 56.1 | 10.3 |
+| modulator | 3 | 45.0 | 16.3 |
+| comparator | 90 | 18.1 | 0.3 |
+| model | 9 | 17.1 | 2.2 |
+| dac_trim (modulator configuration) | 24 | 12.1 | 0.8 |
+| dac_trim (dac_array configuration) | 24 | 10.3 | 0.6 |
+| noise | 6 | 9.4 | 1.9 |
+| flow | 1 | 7.7 | 7.7 |
+| ota1, ota2 | 12 | 4.2 | 1.1 |
+| faults (the model fault reruns the 9 model runs) | | about 15 | |
+| logic, unit tests, RTL, model build, layout, DRC, LVS | | about 4 | |
 
-The earlier CI runs took 218.6 and 235.5 CPU-minutes. This one is within 150 but over the
-120 CPU-minutes that CI aims at, and a clock costs 1.5 s in CI against the 1.0 s aimed at.
-On a 2-core machine it would take about 75 minutes, so the model's agreement row (about
-4,700 clocks) does not fit beside it yet. The comparator and dac_trim benches cost 28 and 38 %
-less than before (design notes, bench run time). The longest run, a calibration at 14.8
-minutes, is under the 15 aimed at.
+This is over the 240 CPU-minutes within which CI must stay, so that it ends within 120
+minutes on a 2-core machine: there it would take about 155 minutes. The agreement row alone
+(15 runs of 294.5 whole-IP clocks with their block simulations) costs more than a third.
+What was tried and measured (design notes, CI over its CPU budget):
+
+- device bypass in the calibration and agreement decks, about a quarter off each run;
+- a start-up of 4 clocks from a settled operating point in both, 16 to 21 % fewer clocks;
+- four runs at a time in place of eight (a second CI run on 165009f): the agreement's
+  transients took 6 to 8 % less CPU, and the wall time grew, so CI keeps signoff's own
+  parallelism.
+
+The levers left are in the design notes: block simulations of the agreement's model side cut
+to what a DC mean needs (about a sixth of an agreement run), and fewer devices in the DAC
+cells' static trim legs, which are a third of the whole IP's MOS devices.
 
 ## Documents
 
