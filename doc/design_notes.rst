@@ -1048,7 +1048,8 @@ CI over its CPU budget
    - A start-up of 4 clocks from a settled operating point in both decks, 16
      and 21 % fewer clocks a run.
    - Four runs at a time in place of eight, on the belief that eight runs
-     share the memory bus badly (a second CI run on 165009f with ``-j 4``).
+     share the memory bus badly (a second CI run on 165009f with ``-j 4``,
+     stopped after its agreement runs).
      The agreement's transients took 334 to 367 s at tt and 383 to 387 s at
      ss_cold, against 365 to 372 and 406 to 440 s with eight at a time, 6
      to 8 % less, while the wall time grew. CI keeps signoff's own

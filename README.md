@@ -67,8 +67,7 @@ scaled together by 0.85, so the thresholds sit at 0, +-0.136, +-0.272 and +-0.40
 
 Every figure below is from one `.ci/run` on a fresh clone of commit 93491f6 (CI run of
 21 December 2026, folder build/signoff/ of that clone), the worst over the corners,
-temperatures and samples that the row names. A second CI run on 165009f, which changes only
-the number of runs that CI starts at a time, gave the CPU figures under Run time. The corners
+temperatures and samples that the row names. The corners
 are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high) and ff_hot (ff, 1.9 V,
 125 C, res and cap low). The source column says what was simulated: the transistor
 schematics with estimated wire loads and the DAC array from its extracted layout
@@ -234,9 +233,9 @@ What was tried and measured (design notes, CI over its CPU budget):
 
 - device bypass in the calibration and agreement decks, about a quarter off each run;
 - a start-up of 4 clocks from a settled operating point in both, 16 to 21 % fewer clocks;
-- four runs at a time in place of eight (a second CI run on 165009f): the agreement's
-  transients took 6 to 8 % less CPU, and the wall time grew, so CI keeps signoff's own
-  parallelism.
+- four runs at a time in place of eight (a second CI run on 165009f, stopped after the
+  agreement runs): the agreement's transients took 6 to 8 % less CPU, and the wall time grew,
+  so CI keeps signoff's own parallelism.
 
 The levers left are in the design notes: block simulations of the agreement's model side cut
 to what a DC mean needs (about a sixth of an agreement run), and fewer devices in the DAC
