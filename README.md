@@ -226,7 +226,10 @@ eight runs on eight cores):
 | faults (the model fault reruns the 9 model runs) | | about 15 | |
 | logic, unit tests, RTL, model build, layout, DRC, LVS | | about 4 | |
 
-This is over the 240 CPU-minutes within which CI must stay, so that it ends within 120
+A later CI run on cd1cdd1, whose code is the same and whose commits after 93491f6 change only
+documents, ended the same way (SIGNOFF PASS and OPEN, every figure as above) in 51.6 minutes
+and 289.5 CPU-minutes (285.6 user, 3.9 system). Either is over the 240 CPU-minutes within
+which CI must stay, so that it ends within 120
 minutes on a 2-core machine: there it would take about 155 minutes. The agreement row alone
 (15 runs of 294.5 whole-IP clocks with their block simulations) costs more than a third.
 What was tried and measured (design notes, CI over its CPU budget):
