@@ -63,12 +63,15 @@ unit:
 
 test: setup cosim model rtl-smoke unit
 
+# everything that a signoff simulation of the modulator configuration reads
+SIM_INPUTS := setup cosim model build/layout/dac_array.gds
+
 # the whole modulator at one corner, figures on stdout
-modulator: setup cosim
+modulator: $(SIM_INPUTS)
 	signoff sim signoff/modulator.toml modulator --corner $(CORNER)
 
 # the plan's tone, 3 cycles in 512 codes, whose harmonics fall out of band
-modulator-3cycle: setup cosim
+modulator-3cycle: $(SIM_INPUTS)
 	mkdir -p build/three_cycles
 	sed 's/^.param cycles=1$$/.param cycles=3/' benches/modulator.sp > build/three_cycles/modulator.sp
 	sed 's#^deck = "benches/modulator.sp"#deck = "build/three_cycles/modulator.sp"#' signoff/modulator.toml \
@@ -82,7 +85,7 @@ RC_ENDS         := ss_cold_low_rc,ff_hot_high_rc
 CROSSINGS       := $(RC_ENDS),sf,fs
 CROSSING_BLOCKS := ota1 ota2 comparator noise dac_trim
 JOBS            ?= 4
-crossings: setup cosim
+crossings: $(SIM_INPUTS)
 	mkdir -p build/crossings
 	status=0; \
 	signoff sim benches/crossings.toml $(CROSSING_BLOCKS) --corner $(CROSSINGS) --samples 2 -j $(JOBS) \
@@ -91,7 +94,7 @@ crossings: setup cosim
 	  --out build/crossings/modulator > build/crossings/modulator.log 2>&1 || status=1; \
 	cat build/crossings/blocks.log build/crossings/modulator.log; exit $$status
 
-signoff: setup cosim
+signoff: $(SIM_INPUTS)
 	signoff run signoff/modulator.toml
 
 # calibration logic: the reset test alone, the bench around the model, the OpenROAD flow
@@ -102,10 +105,10 @@ reset-test:
 	vvp -n build/rtl/reset.vvp | tee build/rtl/reset.log
 	grep -q "^reset_unknowns = 0$$" build/rtl/reset.log
 
-logic: setup
+logic: $(SIM_INPUTS)
 	signoff sim signoff/modulator.toml logic
 
-flow: setup
+flow: $(SIM_INPUTS)
 	signoff sim signoff/modulator.toml flow
 
 # datasheet table and plots from signoff runs (committed); each variable may list several run folders
@@ -141,6 +144,9 @@ layout:
 	  < /dev/null > magic.log 2>&1
 	! grep -i "error" build/layout/magic.log
 	test -s build/layout/dac_array.gds
+
+build/layout/dac_array.gds: layout/dac_array.tcl
+	$(MAKE) layout
 
 # picture of the array for the documents (committed PNG)
 layout-plot: layout

@@ -12,8 +12,8 @@ MODEL_BENCH = ROOT / "tests" / "rtl" / "calibration_model_tb.sv"
 RESET_BENCH = ROOT / "tests" / "rtl" / "calibration_reset_tb.sv"
 
 CELLS = 7
-LSB = 4.7e-9            # A, trim step of the steered legs
-REFERENCE = 10e-6       # A
+LSB = 7.3e-9            # A, trim step of the steered legs
+REFERENCE = 14.3e-6     # A, reference cell
 UNIT_LEG = 32           # LSB, each of the three upper legs
 
 # mismatch of each cell at mid code against the reference (None draws one within +-2.5 %)
@@ -29,31 +29,32 @@ class BenchError(Exception):
 
 
 # MODEL PARAMETERS
-# Typical values of the blocks, set here and not by block simulations, with every offset of the
-# trim path at zero so that each cell's best code is the one nearest the reference current.
-TYPICAL = "typical value of the logic bench"
+# Block values rounded from the model bench's parameters at tt (sample 1), fixed here rather than
+# simulated, with every offset of the trim path at zero so that each cell's best code is the one
+# nearest the reference current.
+TYPICAL = "tt value of the model bench, rounded"
 NO_OFFSET = "zero, so the trim path has no common offset"
 
 
 def loop_parameters():
     return {
-        "r_in": (11.6e3, "Rin with its switch and the 100 Ohm source, " + TYPICAL),
-        "r_z1": (6.3e3, TYPICAL),
-        "c_1": (7.8e-12, TYPICAL),
-        "r_2": (20e3, TYPICAL),
-        "r_z2": (15.8e3, TYPICAL),
-        "c_2": (3.1e-12, TYPICAL),
+        "r_in": (8.14e3, "Rin with its switch and the 100 Ohm source, " + TYPICAL),
+        "r_z1": (4.41e3, TYPICAL),
+        "c_1": (11.2e-12, TYPICAL),
+        "r_2": (20.0e3, TYPICAL),
+        "r_z2": (13.5e3, TYPICAL),
+        "c_2": (4.56e-12, TYPICAL),
         "rc_1": (1.0, "nominal RC, " + TYPICAL),
         "rc_2": (1.0, "nominal RC, " + TYPICAL),
-        "ota1_gain": (420.0, TYPICAL),
-        "ota1_pole1": (280e3, "unity gain near 116 MHz, " + TYPICAL),
-        "ota1_pole2": (300e6, TYPICAL),
-        "ota1_zero": (0.0, "no zero"),
+        "ota1_gain": (913.0, TYPICAL),
+        "ota1_pole1": (121e3, TYPICAL),
+        "ota1_pole2": (31.6e9, TYPICAL),
+        "ota1_zero": (112e6, TYPICAL),
         "ota1_offset": (0.0, NO_OFFSET),
-        "ota2_gain": (420.0, TYPICAL),
-        "ota2_pole1": (300e3, "unity gain near 124 MHz, " + TYPICAL),
-        "ota2_pole2": (300e6, TYPICAL),
-        "ota2_zero": (0.0, "no zero"),
+        "ota2_gain": (905.0, TYPICAL),
+        "ota2_pole1": (190e3, TYPICAL),
+        "ota2_pole2": (501e6, TYPICAL),
+        "ota2_zero": (200e6, TYPICAL),
         "ota2_offset": (0.0, NO_OFFSET),
         "ladder_step": (0.136, "ladder threshold step, " + TYPICAL),
         "cell7_current": (REFERENCE, "reference cell, " + TYPICAL),
@@ -61,12 +62,12 @@ def loop_parameters():
         "return_n": (3.5 * REFERENCE, "3.5 units a side, " + TYPICAL),
         "return_a": (REFERENCE, "one unit, equal to its pair, " + NO_OFFSET),
         "return_b": (REFERENCE, "one unit, equal to its pair, " + NO_OFFSET),
-        "dac_delay": (1e-9, TYPICAL),
-        "noise_density": (60e-9, TYPICAL),
+        "dac_delay": (0.42e-9, TYPICAL),
+        "noise_density": (55e-9, TYPICAL),
     } | {
         f"comp{k}_offset": (0.0, NO_OFFSET) for k in range(CELLS)
     } | {
-        f"comp{k}_delay": (1.2e-9, TYPICAL) for k in range(CELLS)
+        f"comp{k}_delay": (0.92e-9, TYPICAL) for k in range(CELLS)
     }
 
 

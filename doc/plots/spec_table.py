@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import json
 import math
 import os
 import re
@@ -17,7 +18,9 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # Benches whose figure does not come from a SPICE netlist
 SOURCE_BY_BENCH = {"model": "model", "logic": "RTL", "flow": "routed layout",
-                   "agreement": "model and schematic"}
+                   "agreement": "model and schematic, extracted array"}
+# The flow runs at signoff's tt alone and times its own library corners, which its log names
+FLOW_SLACKS = {"flow.setup_slack_ns": "setup", "flow.hold_slack_ns": "hold"}
 EXTRACTED_MARK = "extracted by Magic"
 
 
@@ -90,9 +93,42 @@ def gather(runs, rows):
     return found
 
 
-# WORST AND STATUS
+# STATUS FROM SIGNOFF
+def read_statuses(run):
+    """Each row's status as signoff's report.json of the run gives it: items of the spec check, and the
+    notes that it writes for stretch rows."""
+    path = os.path.join(run, "report.json")
+    if not os.path.isfile(path):
+        raise TableError(f"no report {path}")
+    try:
+        with open(path) as handle:
+            report = json.load(handle)
+        spec = report["checks"]["spec"]
+        items, notes = spec["items"], spec["notes"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise TableError(f"{path}: no spec check with items and notes ({error})") from None
+    statuses = {}
+    for item in items:
+        if not isinstance(item, dict) or "name" not in item or "status" not in item:
+            raise TableError(f"{path}: unreadable spec item {item!r}")
+        status = item["status"]
+        if "pending" in item:
+            status = "open"
+        elif status == "pass":
+            status = "met"
+        elif status == "fail":
+            status = "missed"
+        statuses[item["name"]] = status
+    for note in notes:
+        stretch = re.match(r"stretch row (\S+), (met|missed):", note)
+        if stretch:
+            statuses[stretch.group(1)] = f"{stretch.group(2)} (stretch)"
+    return statuses
+
+
+# WORST ENTRY
 def margin(row, value):
-    """Distance inside the limit; negative outside."""
+    """Distance inside the limit; negative outside. It picks the worst entry, never a status."""
     margins = []
     if "min" in row:
         margins.append(value - row["min"])
@@ -107,27 +143,6 @@ def worst(row, entries):
         raise TableError(f"row {row['name']} has no entries")
     index = int(np.argmin([margin(row, value) for _, value, _, _ in entries]))
     return entries[index]
-
-
-def expected_corner_count(row):
-    """Entries that one corner must give: every sample, or every combination of the at list."""
-    if "samples" in row and "statistic" not in row:
-        return row["samples"]
-    count = 1
-    for values in row.get("at", {}).values():
-        count *= len(values) if isinstance(values, list) else 1
-    return count
-
-
-def coverage(row, corners, entries):
-    """Corners of the row that the entries leave out or hold in part."""
-    missing = []
-    for corner in row.get("corners", corners):
-        pattern = re.compile(rf"^{re.escape(corner)}(?=$|[ ,])")
-        count = sum(1 for where, _, _, _ in entries if pattern.match(where))
-        if count < expected_corner_count(row):
-            missing.append(corner)
-    return missing
 
 
 def source(row, run, netlist):
@@ -148,21 +163,35 @@ def source(row, run, netlist):
     return netlist
 
 
-def summarize(row, corners, found):
-    """One table line: figure, where, source and status of a row; not measured without entries."""
-    stretch = " (stretch)" if row.get("stretch") else ""
+def flow_corner(run, row, value):
+    """The flow's library corner whose slack is the row's worst, from the flow's own log."""
+    path = os.path.join(run, "spec", "flow", "tt", "command.log")
+    if not os.path.isfile(path):
+        raise TableError(f"no flow log {path}")
+    with open(path) as handle:
+        slacks = re.findall(rf"(?m)^{FLOW_SLACKS[row['figure']]}_slack_(\w+)_ns = (-?[0-9.]+)\s*$", handle.read())
+    corners = [corner for corner, slack in slacks if abs(float(slack) - value) < 5e-5]
+    if not corners:
+        raise TableError(f"{path}: no library corner with the slack {value} of row {row['name']}")
+    return " and ".join(corners) + " library corner"
+
+
+def summarize(row, found, statuses):
+    """One table line: figure, where and source of a row, and signoff's status from the same run."""
     if row["name"] not in found:
-        return {"figure": "", "where": "", "source": "", "status": "not measured" + stretch, "run": None}
+        status = next((each[row["name"]] for each in statuses.values() if row["name"] in each), "not measured")
+        return {"figure": "", "where": "", "source": "", "status": status, "run": None}
     run, entries = found[row["name"]]
     where, value, unit, netlist = worst(row, entries)
     if row.get("unit", "") != unit:
         raise TableError(f"row {row['name']}: unit {unit!r} in {run}, {row.get('unit', '')!r} in the limits")
-    missing = coverage(row, corners, entries)
-    status = "met" if margin(row, value) >= 0 else "missed"
-    if missing:
-        status = f"{status}, not measured at {', '.join(missing)}"
+    status = statuses[run].get(row["name"])
+    if status is None:
+        raise TableError(f"{run}: signoff's report gives no status for row {row['name']}")
+    if row["figure"] in FLOW_SLACKS:
+        where = flow_corner(run, row, value)
     return {"figure": number(value), "where": tidy_where(where), "source": source(row, run, netlist),
-            "status": status + stretch, "run": run}
+            "status": status, "run": run}
 
 
 # FORMAT
@@ -220,10 +249,11 @@ def build(runs_by_configuration, configurations=CONFIGURATIONS):
     collected = []
     for key, path, title in configurations:
         path = os.path.join(ROOT, path) if not os.path.isabs(path) else path
-        corners, rows = load_configuration(path)
+        rows = load_configuration(path)[1]
         runs = runs_by_configuration[key]
         found = gather(runs, rows)
-        lines = [summarize(row, corners, found) for row in rows]
+        statuses = {run: read_statuses(run) for run in runs}
+        lines = [summarize(row, found, statuses) for row in rows]
         collected.append((title, path, runs, rows, lines))
     return render(collected)
 
