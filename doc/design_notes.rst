@@ -1089,8 +1089,9 @@ stalls stops the test with ``$fatal``, so the bench fails.
 
 The bench around the model (``tests/rtl/calibration_model_tb.sv``) connects the
 controller to ``ctsd_loop`` by name, with q_mid on q[3], and runs three cases.
-``benches/logic.py`` writes each case's parameter file with typical block values
-and a seeded mismatch of every cell at mid code:
+``benches/logic.py`` writes each case's parameter file with block values rounded
+from the model bench's parameters at tt (sample 1, run build/dev/model_tt) and a
+seeded mismatch of every cell at mid code:
 
 =========  ======  =====================================================
 Case       cal_en  Cell mismatch at mid code
@@ -1217,6 +1218,17 @@ Pin access twice
    CPU for the 95 unique instances, and the detailed route takes about 150 s
    more. Together they are about 80 % of the flow's CPU. Removing the power
    grid shortened pin access only from 91 to 73 s.
+
+Logic bench values of its own
+   The logic bench first held round values of its own (RC2 of 62 ns against
+   91 ns measured, a trim LSB of 4.7 nA against 7.3 nA and a reference of
+   10 uA against 14.3 uA), while its configuration said that it ran on the
+   model's typical parameters. It now takes every block value from the model
+   bench's tt parameters, rounded (ota1's fitted second pole of 31.6 GHz,
+   the top of the fit grid, included as it stands). The three cases still end
+   with failures 0 and reset_unknowns 0 (run build/dev/logic), and the planted
+   fault ``cal_interval_late.patch`` still fails the bench with 98 failures
+   (a copy of the tree with the patch applied, run by ``signoff sim``).
 
 Loop model
 ----------

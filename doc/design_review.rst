@@ -250,3 +250,104 @@ faults.
      - medium
      - .ci/run runs every configuration in signoff/.
      - .ci/run itself.
+
+Review of the landed IP
+-----------------------
+
+After the model, the logic and the datasheet landed, the IP was read again as a
+design review reads it, its CI was repeated on a clean clone, and held-out cases
+were run on the modulator bench. The findings and their state are below. A row
+named in the last column ran in the CI run that the README names under Results;
+an open finding stands in signoff/pending under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The op-amp benches and the model's loop deck fed each op-amp and the
+       quantizer from ideal 10 uA sources. The bias block gives 8.31 uA at ss,
+       1.7 V, 125 C, where ota2's loaded UGF reads 100.4 MHz against its
+       100 MHz row.
+     - high
+     - Every bench takes its bias from the iref pin through the bias block;
+       ota2 resized for its margin (design notes, op-amps on the real bias).
+     - ``ota1_*``, ``ota2_*``, ``ota2_ugf`` at every corner and both
+       temperature ends; ``sndr`` from the model's parameters on the real
+       bias.
+   * - The DAC trim search held both virtual grounds with an ideal amplifier
+       and the op-amp bias diodes with 0.7 V sources; the comparator bench
+       mirrored its bias with an F source; the op-amp benches loaded vg1 with
+       200 fF in place of the DAC; vcm was an ideal source in two decks.
+     - high
+     - The trim search holds vg1 with ota1 in its integrator in reset; the
+       comparator bench and the op-amp benches take the bias block and the
+       real DAC; vcm comes from the bias block's divider.
+     - ``dac_match`` (both configurations), ``calibration``,
+       ``comparator_offset``, ``ota1_*``, ``noise``.
+   * - The input switches have 66 mV of overdrive at ss, -40 C, 1.7 V. With
+       the input common mode 50 mV above vcm the main bench read 69.5 dB at
+       ss_cold (row 70).
+     - high
+     - A gate held about vdd above the switch's source, an input network bench
+       and a make target with the common mode off vcm.
+     - Open: pending row ``input_switch``.
+   * - No calibration decision is simulated under noise; one comparison
+       carries about 0.3 LSB rms at 125 C.
+     - medium
+     - A seeded noise current at the first virtual ground, sized from
+       .noise, in the calibration bench and the model.
+     - Open: pending row ``calibration_noise``.
+   * - Calibration adds a gain error of up to about 1 % (SAR codes -3 to +19
+       codes from the DC best codes), bounded nowhere.
+     - medium
+     - Codes re-centred on their mean after the last SAR; gain error printed
+       by the model.
+     - Open: pending row ``calibration_gain_error``.
+   * - dac_array:spec:dac_match stood on the pending list as a fault of
+       signoff, while signoff applies its own rule that an analog row holds
+       on extracted netlists.
+     - medium
+     - A plain pending row that names the three undrawn blocks.
+     - signoff/pending; the row closes when dac_cell, cm_return and bias are
+       drawn.
+   * - The datasheet table judged each row itself, so it printed dac_array's
+       dac_match as met while signoff held it open.
+     - medium
+     - The table takes every status from signoff's report.json of the run.
+     - tests/test_datasheet_table.py; the table in the datasheet.
+   * - Pinned to two cores, CI took 158.7 minutes (297.7 CPU-minutes), past
+       CI's 120.
+     - high
+     - CPU cut as the README's table by bench gives (design notes, CI on two
+       cores).
+     - The pinned CI run named in the README.
+   * - The logic bench's reason named the model's typical parameters, while
+       the bench held values of its own (RC2 62 ns against 91, trim LSB
+       4.7 nA against 7.3, reference 10 uA against 14.3).
+     - low
+     - Values rounded from the model bench's tt parameters, and the reason
+       says so.
+     - ``logic_bench``; its fault ``cal_interval_late.patch``.
+   * - ``make modulator`` on a fresh clone stopped on the missing layout of
+       the DAC array.
+     - low
+     - Every simulating make target builds the layout, the d_cosim libraries
+       and the model first.
+     - ``make modulator`` on a fresh clone with an empty HOME (README,
+       Running it).
+   * - The model misses the ss_cold and ff_hot SNDR changes of the
+       transistors in motion; ota1's fitted second pole sits at its grid's
+       top; comparator hysteresis, the switching delay from the real drive,
+       matching mismatch draws and op-amp output limits are missing.
+     - medium
+     - The model's inputs taken from the real drive and compared in motion.
+     - Open: pending row ``model_in_motion``.
+   * - A glitch on rst_n clears every trim and stops conversion for about
+       70 us.
+     - low
+     - An analog deglitch filter with a synchronised release.
+     - Open: pending row ``reset_deglitch``.
