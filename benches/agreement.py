@@ -191,12 +191,77 @@ def transistor_codes(run, header, netlist, vdd, vin, start=SHORT_START):
 
 
 # MODEL
+# The delay transient's step limit is raised from 0.02 to 0.1 ns. At tt that moved dac_delay by 4 ps
+# (1 %), left every mean code of the model unchanged and took 6 s off the deck.
+DELAY_TRANSIENT = ("tran 0.02n 12n\n", "tran 0.02n 12n 0 0.1n\n")
+
+
+def mid_code_dac_deck(header, netlist, vdd):
+    """The model bench's DAC deck with each pair of cells measured once at mid code in place of its trim
+    search. With calibration off every trim stays at mid code, so that point is all the model reads."""
+    text = loop_model.dac_deck(header, netlist, ROOT, vdd)
+    start, end = text.find("\n* CELLS "), text.find("* RETURN, ALL CELLS DUMPED")
+    if start < 0 or end < start or text.count(DELAY_TRANSIENT[0]) != 1:
+        raise MeasurementError("the model bench's DAC deck no longer holds its cell searches and delay transient")
+    text = text.replace(*DELAY_TRANSIENT)
+    lines = []
+    for pair in dac_trim.PAIRS:
+        cells = [(side, cell) for side, cell in zip("pn", pair) if cell is not None]
+        lines += ["* CELLS %s AT MID CODE" % " AND ".join(str(cell) for _, cell in cells)]
+        lines += dac_trim.steer(pair, vdd, True)
+        lines += ["let code_%s = %d" % (side, dac_trim.MID_CODE) for side, _ in cells]
+        lines += dac_trim.measure(pair, vdd) + dac_trim.steer(pair, vdd, False)
+    return text[:start + 1] + "\n".join(lines) + "\n" + text[end:]
+
+
+def mid_code_dac_parameters(parameters, header, netlist, folder, vdd):
+    """Each cell's current at mid code as its leg 0, with the trim legs at zero, so that the model sinks
+    the measured current at the only code that it uses here. Reference, returns and delay as in the
+    model bench."""
+    os.makedirs(folder, exist_ok=True)
+    points = dac_trim.run(folder, "trim", mid_code_dac_deck(header, netlist, vdd))
+    reference = re.findall(r"(?m)^reference\s*\nreference = (\S+)\s*$", points)
+    measured = {int(cell): (int(round(float(code))), float(current)) for cell, code, current in
+                re.findall(r"(?m)^point (\d+)\s*\ncode = (\S+)\s*\ncurrent = (\S+)\s*$", points)}
+    measured.pop(dac_trim.REFERENCE, None)
+    if len(reference) != 1 or sorted(measured) != list(range(loop_model.CELLS)):
+        raise MeasurementError("the mid-code DAC deck did not measure the reference and every cell")
+    for cell, (code, current) in sorted(measured.items()):
+        if code != dac_trim.MID_CODE or not 5e-6 < current < 30e-6:
+            raise MeasurementError("cell %d read %.4g A at code %d" % (cell, current, code))
+        source = "mid-code DAC deck (DC point of the cell at code %d, calibration off" % code
+        parameters.set("cell%d_leg0" % cell, current, source + ")")
+        for index in range(1, len(dac_trim.legs(0))):
+            parameters.set("cell%d_leg%d" % (cell, index), 0.0, source + ", so no trim leg is fitted)")
+    parameters.set("cell7_current", float(reference[0]), "mid-code DAC deck (DC point of the reference cell)")
+
+    block = re.search(r"(?m)^returns\s*\n((?:\S+ = \S+\s*\n){4})", points)
+    if not block:
+        raise MeasurementError("the return points were not printed")
+    for name in ("return_p", "return_n", "return_a", "return_b"):
+        value = loop_model.values(block.group(1), name)
+        if not 5e-6 < abs(value) < 200e-6:
+            raise MeasurementError("%s of %s A is outside any working range" % (name, value))
+        parameters.set(name, value, "mid-code DAC deck (DAC, return and bias; DC points with every cell dumped)")
+    delay = loop_model.switching_delay(os.path.join(folder, "delay.dat"), float(vdd))
+    if not 0 < delay < 10e-9:
+        raise MeasurementError("cell switching delay of %s s" % delay)
+    parameters.set("dac_delay", delay, "mid-code DAC deck (transient of cell 0 switched by its code, clock low)")
+
+
 def model_parameters(folder, header, netlist, vdd):
-    """The model bench's parameters at this corner, without its input noise, since the ngspice
-    transient carries no device noise either."""
-    parameters = loop_model.extract(header, netlist, os.path.join(folder, "blocks"), vdd, noise=False)
-    if "noise_density" in parameters.items:
-        raise MeasurementError("the model's extraction ran its .noise deck, which this bench skips")
+    """The model bench's loop and comparator parameters at this corner, the DAC at mid code, and no
+    input noise, since the ngspice transient carries no device noise either."""
+    parameters = loop_model.Parameters()
+    blocks = os.path.abspath(os.path.join(folder, "blocks"))
+    steps = (("loop", loop_model.loop_parameters, (header, netlist, os.path.join(blocks, "loop"), vdd)),
+             ("dac", mid_code_dac_parameters, (header, netlist, os.path.join(blocks, "dac"), vdd)),
+             ("comparators", loop_model.comparator_parameters,
+              (header, netlist, os.path.join(blocks, "comparators"), vdd)))
+    for name, step, arguments in steps:
+        start = loop_model.cpu_seconds()
+        step(parameters, *arguments)
+        print("%s deck took %.1f s of CPU" % (name, loop_model.cpu_seconds() - start), file=sys.stderr)
     parameters.set("noise_density", 0.0, "agreement bench (zero, as in the noiseless transistor transient)")
     path = os.path.join(folder, "model_parameters.txt")
     parameters.write(path)
