@@ -1060,7 +1060,105 @@ CI over its CPU budget
    about 70 s a run), and fewer devices in the static trim legs of the DAC
    cells, which are 432 of the 1,142 MOS devices of the whole IP (a
    diagnostic copy without them took 127 against 205 s, entry on the step
-   regrowth after the clock corners).
+   regrowth after the clock corners). Both were tried later (CI on two
+   cores, below).
+
+CI on two cores
+---------------
+
+CI must end within 120 minutes on the project's 2-core machine kind, and we
+aim at 100, so it may cost about 180 CPU-minutes (half of them plus about 10
+minutes of tail). The CI run of cd1cdd1 took 289.5. Unless said otherwise, a
+CPU figure below is user and system time of ngspice or of the bench's child
+processes, taken with up to six other runs on the 8 cores, which moves a
+figure by about 10 % from one run to the next. A whole-IP clock of the
+agreement deck cost 0.68 and 0.61 s in two runs of the same transient (tt,
+vin 0.6, runs build/dev/agr_before_tt06 and agr_after_tt06, before and after
+the change of its model side), against 1.16 to 1.50 s in the CI run, where
+eight runs shared the machine.
+
+Agreement model side at mid code
+   Each of the 15 agreement runs repeated the model bench's DAC deck, whose
+   trim searches take ten DC points a pair of cells to fit the nine trim
+   legs of each. With calibration off the model reads every cell at mid code
+   only, so the bench now has a DAC deck of its own: the model bench's deck
+   with one DC point per pair of cells at code 64 in place of the searches.
+   The cell's current there is written as its leg 0 and the other legs as
+   zero. The reference cell, the return points and the switching-delay
+   transient stay. That transient had a step limit of 0.02 ns, 600 points
+   on the whole DAC, and took 9 of the deck's 17 s at tt, so its limit is
+   now 0.1 ns. The loop and comparator decks are the model bench's own.
+
+   We ran the model side alone from the header and netlist of signoff's own
+   agreement runs, old and new, for the five inputs (runs
+   build/dev/side/old_tt, new2_tt, old_ss and new_ss):
+
+   ========  ==============  ==============  ====================================
+   Corner    DAC deck (s)    Model side (s)  Mean codes of the model, vin -0.6
+             old, new        old, new        to 0.6, old and new alike
+   ========  ==============  ==============  ====================================
+   tt        22.0, 10.5      33.0, 26.1      1.43359 2.46875 3.50000 4.53125
+                                             5.56641
+   ss_cold   32.2, 11.3      45.4, 24.0      1.46484 2.48438 3.50000 4.51562
+                                             5.53516
+   ========  ==============  ==============  ====================================
+
+   The cell currents at code 64 agree with the fitted legs' sum to 3e-7 of
+   the current. dac_delay moved from 424.9 to 428.9 ps at tt and from 572.0
+   to 573.6 ps at ss_cold. The comparator deck took 8.3 and 12.5 s at tt
+   for the same work, which is the load's share. In the bench itself the
+   model side took 36 s before and 18.9 s after (tt, vin 0.6), and 18.7 s at
+   ss_cold, vin 0.6, where error_pct read 0.1116 %, the worst of the CI run
+   (build/dev/agr_after_ss06).
+
+Single long trim devices have no model
+   The trim's series stacks (four nfet_01v8 of L 20 um in the units and the
+   bit 4 leg, two or three of L 18 um in the ladder) were to become single
+   devices of the whole length, 152 fewer of the whole IP's 1,142 MOS. The
+   models that signoff includes are the kit's combined continuous set, whose
+   nfet_01v8 bins end at L 20.2 um, and ngspice stops on a device of L 80 um
+   ("could not find a valid modelname", build/dev/bins). The bins to L 100
+   um are in the kit's older per-corner files, which no bench loads. A
+   single device of L 20 um with a stack's W/L has a third (ladder pairs)
+   to a sixteenth (units, where W would be 0.25 um, under the 0.42 um
+   minimum) of its area, so 1.7 to 4 times its sigma. Every stack already
+   has the fewest devices of L 20.2 um or less that make its length (80, 54
+   and 36 um), so the stacks stay, and the dac_trim and modulator benches
+   were not rerun.
+
+   In the continuous set the threshold shift of nfet_01v8 is drawn with a
+   sigma of sw_mm_vth0 / sqrt(l w mult), times geometry factors that lie
+   within 0.5 % of one another for L 20 and L 80 um at W 0.99 um. A single
+   device of the stack's area would have kept its sigma.
+
+Simulator settings on a short record
+   Settings were compared on the agreement deck cut to 100 clocks (tt, vin
+   0.6, with bypass, build/dev/opts). Transient iterations and time points
+   do not depend on the load, so they are the figures to compare:
+
+   ===========================  ==========  ========  ========  =========
+   Settings                     Transient   Accepted  Rejected  CPU (s)
+                                iterations  points    points
+   ===========================  ==========  ========  ========  =========
+   agreement deck               16247       2895      4         72.2, 66.4
+   vntol 1e-5                   15993       2893      3         65.2
+   abstol 1e-10                 15999       2891      2         63.4
+   vntol 1e-5, abstol 1e-10     15693       2899      4         62.8
+   step limit 10 ns             15319       2599      14        61.1
+   step limit 25 ns             15685       2605      21        69.9
+   gear integration             17371       3093      91        74.1
+   ===========================  ==========  ========  ========  =========
+
+   A clock holds 29 time points, 16.5 of them within 2 ns of the two clock
+   edges. The other 12 are mostly set by the 5 ns step limit of ``tran
+   5n``, but they converge in few iterations, so a limit of 10 ns took 10 %
+   of the points and 6 % of the iterations. On the whole record (tt, vin
+   0.6, the two decks side by side, build/dev/tmax) it gave the same mean
+   code of 5.56641 with 44,735 iterations against 47,348 and 53 rejected
+   steps against 9, in 189.6 against 190.2 s, so it saves no CPU.
+   Tolerances saved 2 % of the iterations at most, and gear integration
+   rejected 91 steps. The whole-IP settings stay, and the other four inputs
+   were not run with the 10 ns limit.
 
 Calibration logic
 -----------------
@@ -1354,7 +1452,8 @@ the modulator bench does, with calibration off and a DC input of vin times
 0.8 V differential about vcm through the 100 Ohm driver. Once the controller
 closes the input switches, the bench drops 32 codes and takes the next 256.
 The loop model then runs at the same input with the parameters of the model
-bench's block simulations at the same corner, and the bench prints
+bench's loop and comparator decks at the same corner and the DAC cells
+measured at mid code (CI on two cores, below), and the bench prints
 
 ``error_pct = 100 |mean code of transistors - mean code of model| / 7``
 
