@@ -240,9 +240,13 @@ What was tried and measured (design notes, CI over its CPU budget):
   agreement runs): the agreement's transients took 6 to 8 % less CPU, and the wall time grew,
   so CI keeps signoff's own parallelism.
 
-The levers left are in the design notes: block simulations of the agreement's model side cut
-to what a DC mean needs (about a sixth of an agreement run), and fewer devices in the DAC
-cells' static trim legs, which are a third of the whole IP's MOS devices.
+Since then the agreement's model side measures the DAC cells at mid code only, the one code
+that it reads with calibration off, and its block simulations take about half the CPU (design
+notes, CI on two cores). The trim legs' series stacks cannot become single long devices,
+because the kit's continuous models, which signoff loads, bin nfet_01v8 only up to L of 20.2
+um, and simulator tolerances and a longer step limit saved 6 % of the iterations at most and
+no CPU. CI is therefore expected at about 280 CPU-minutes, still over the 180 that a 2-core
+machine needs to end it within 100 minutes.
 
 ## Documents
 
