@@ -1091,7 +1091,7 @@ Agreement model side at mid code
 
    We ran the model side alone from the header and netlist of signoff's own
    agreement runs, old and new, for the five inputs (runs
-   build/dev/side/old_tt, new2_tt, old_ss and new_ss):
+   build/dev/side/old_tt, new2_tt, old_ss, new_ss, old_ff and new_ff):
 
    ========  ==============  ==============  ====================================
    Corner    DAC deck (s)    Model side (s)  Mean codes of the model, vin -0.6
@@ -1101,15 +1101,21 @@ Agreement model side at mid code
                                              5.56641
    ss_cold   32.2, 11.3      45.4, 24.0      1.46484 2.48438 3.50000 4.51562
                                              5.53516
+   ff_hot    17.8, 7.6       30.8, 18.1      1.43750 2.46875 3.50000 4.53125
+                                             5.56641
    ========  ==============  ==============  ====================================
 
-   The cell currents at code 64 agree with the fitted legs' sum to 3e-7 of
-   the current. dac_delay moved from 424.9 to 428.9 ps at tt and from 572.0
-   to 573.6 ps at ss_cold. The comparator deck took 8.3 and 12.5 s at tt
+   The cell currents at code 64 agree with the fitted legs' sum to 1e-6 of
+   the current. dac_delay moved from 424.9 to 428.9 ps at tt, from 572.0
+   to 573.6 ps at ss_cold and from 342.6 to 347.2 ps at ff_hot. The comparator deck took 8.3 and 12.5 s at tt
    for the same work, which is the load's share. In the bench itself the
    model side took 36 s before and 18.9 s after (tt, vin 0.6), and 18.7 s at
    ss_cold, vin 0.6, where error_pct read 0.1116 %, the worst of the CI run
-   (build/dev/agr_after_ss06).
+   (build/dev/agr_after_ss06). The whole row at tt (build/dev/agr_after_tt)
+   gave the transistors' means of the earlier run with bypass and the
+   model's above, so 0.000 to 0.056 % as in CI, and at ff_hot
+   (build/dev/agr_after_ff) 0.056 to 0.112 %, also as in CI. The model side
+   of a run took 18 to 26 s there.
 
 Single long trim devices have no model
    The trim's series stacks (four nfet_01v8 of L 20 um in the units and the
@@ -1619,8 +1625,8 @@ Cost over its share
      only parameter this bench sets to zero.
 
    The 288 clocks of settling codes and record are fixed, so the row
-   reaches 50 CPU-minutes only at about 0.6 s a clock. The quiet part of a
-   clock holds 3 of its 27 time points, so a larger step limit, not tried
-   here, cannot give that. The block simulations are the same for the five
+   reaches 50 CPU-minutes only at about 0.6 s a clock. A larger step limit
+   was tried later and saved no CPU (CI on two cores, simulator settings on
+   a short record). The block simulations are the same for the five
    inputs of a corner, but benches share no results, so each run repeats
    them. The row's cost in CI is given in the README.
