@@ -1113,9 +1113,10 @@ Agreement model side at mid code
    ss_cold, vin 0.6, where error_pct read 0.1116 %, the worst of the CI run
    (build/dev/agr_after_ss06). The whole row at tt (build/dev/agr_after_tt)
    gave the transistors' means of the earlier run with bypass and the
-   model's above, so 0.000 to 0.056 % as in CI, and at ff_hot
+   model's above, so 0.000 to 0.056 % as in CI. At ss_cold
+   (build/dev/agr_after_ss) the row read 0.000 to 0.112 % and at ff_hot
    (build/dev/agr_after_ff) 0.056 to 0.112 %, also as in CI. The model side
-   of a run took 18 to 26 s there.
+   of a run took 18 to 26 s in these 15 runs.
 
 Single long trim devices have no model
    The trim's series stacks (four nfet_01v8 of L 20 um in the units and the

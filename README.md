@@ -241,7 +241,7 @@ What was tried and measured (design notes, CI over its CPU budget):
   so CI keeps signoff's own parallelism.
 
 Since then the agreement's model side measures the DAC cells at mid code only, the one code
-that it reads with calibration off, and its block simulations take about half the CPU (design
+that it reads with calibration off, and its block simulations take about 40 % less CPU (design
 notes, CI on two cores). The trim legs' series stacks cannot become single long devices,
 because the kit's continuous models, which signoff loads, bin nfet_01v8 only up to L of 20.2
 um, and simulator tolerances and a longer step limit saved 6 % of the iterations at most and
