@@ -1107,8 +1107,9 @@ Agreement model side at mid code
 
    The cell currents at code 64 agree with the fitted legs' sum to 1e-6 of
    the current. dac_delay moved from 424.9 to 428.9 ps at tt, from 572.0
-   to 573.6 ps at ss_cold and from 342.6 to 347.2 ps at ff_hot. The comparator deck took 8.3 and 12.5 s at tt
-   for the same work, which is the load's share. In the bench itself the
+   to 573.6 ps at ss_cold and from 342.6 to 347.2 ps at ff_hot. The
+   comparator deck took 8.3 and 12.5 s at tt for the same work, which is
+   the load's share. In the bench itself the
    model side took 36 s before and 18.9 s after (tt, vin 0.6), and 18.7 s at
    ss_cold, vin 0.6, where error_pct read 0.1116 %, the worst of the CI run
    (build/dev/agr_after_ss06). The whole row at tt (build/dev/agr_after_tt)
@@ -1143,10 +1144,10 @@ Simulator settings on a short record
    0.6, with bypass, build/dev/opts). Transient iterations and time points
    do not depend on the load, so they are the figures to compare:
 
-   ===========================  ==========  ========  ========  =========
+   ===========================  ==========  ========  ========  ===========
    Settings                     Transient   Accepted  Rejected  CPU (s)
                                 iterations  points    points
-   ===========================  ==========  ========  ========  =========
+   ===========================  ==========  ========  ========  ===========
    agreement deck               16247       2895      4         72.2, 66.4
    vntol 1e-5                   15993       2893      3         65.2
    abstol 1e-10                 15999       2891      2         63.4
@@ -1154,7 +1155,7 @@ Simulator settings on a short record
    step limit 10 ns             15319       2599      14        61.1
    step limit 25 ns             15685       2605      21        69.9
    gear integration             17371       3093      91        74.1
-   ===========================  ==========  ========  ========  =========
+   ===========================  ==========  ========  ========  ===========
 
    A clock holds 29 time points, 16.5 of them within 2 ns of the two clock
    edges. The other 12 are mostly set by the 5 ns step limit of ``tran
