@@ -18,6 +18,16 @@ SWEEP_CODES = (0, 32, 96, TOP_CODE)
 # a fit further than this from a measured code voids the DNL figure
 FIT_LIMIT_LSB = 0.25
 
+# Starting values by process for the integrators in reset: output common mode above vcm, the op-amps'
+# first-stage drains, common-mode mirror and reference below vdd, and their tail nodes, in V. Without
+# them every point fell back to gmin stepping (about 2500 iterations), and the loop nodes must start
+# within about 10 mV of their common mode, which the op-amps' common-mode loops hold 10 to 21 mV above vcm.
+START = {
+    "tt": (0.012, 0.66, 0.76, 0.74, 0.29, 0.23),
+    "ss": (0.012, 0.83, 0.91, 0.88, 0.19, 0.14),
+    "ff": (0.021, 0.45, 0.60, 0.56, 0.38, 0.31),
+}
+
 POINTS = "points.txt"
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -130,15 +140,20 @@ def search(pair, vdd, codes, extra):
 
 def deck(header, netlist, root, vdd, pairs=PAIRS, codes=SWEEP_CODES, extra=None, probes=()):
     """One ngspice deck for the DAC and its bias, which come first in the core as they do here, so
-    that a seed gives them the same mismatch draws as in the whole modulator."""
+    that a seed gives them the same mismatch draws as in the whole modulator. The loop filter and
+    the quantizer follow in the core's order."""
     trim_ports = " ".join(f"t{cell}_{bit}" for cell in range(CELLS) for bit in range(BITS))
     dumps = " ".join(f"dump{cell}" for cell in range(CELLS + 1))
     codes_in = " ".join(f"q{cell}" for cell in range(CELLS))
+    decisions = " ".join(f"decision{cell}" for cell in range(CELLS))
     lines = [
         "* dac trim search",
         f".include {header}",
         f".include {netlist}",
         f".include {root}/cells/dac.spice",
+        f".include {root}/cells/integrator1.spice",
+        f".include {root}/cells/integrator2.spice",
+        f".include {root}/cells/quantizer.spice",
         f".include {root}/benches/include/iref_source.sp",
         "* From the kit's starting guess Newton stalls on the array drains and the trim dump rail at ss and",
         "* -40 C, on the reference diode at fs, and at ff and 125 C on the middle node of the return's swap",
@@ -148,17 +163,22 @@ def deck(header, netlist, root, vdd, pairs=PAIRS, codes=SWEEP_CODES, extra=None,
         ".option reltol=1e-6 klu itl1=400",
         ".nodeset " + " ".join(f"v(xdac.d{cell})=0.55" for cell in range(CELLS + 1)) + " v(xdac.trd)=0.55",
         ".nodeset v(iref)=0.86 v(xdac.xreturn.ga_m)=1.25",
+        "* Both integrators and their op-amps start near where they sit in reset (see START).",
+    ]
+    supply = float(vdd)
+    shift, drain, mirror, reference, tail, cm_tail = START.get(os.environ.get("SIGNOFF_PROCESS"), START["tt"])
+    lines.append(".nodeset " + " ".join(f"v({node})={supply / 2 + shift:.4g}"
+                                        for node in ("vg1p", "vg1n", "v1p", "v1n", "vg2p", "vg2n", "v2p", "v2n")))
+    for integrator in ("xint1", "xint2"):
+        lines.append(".nodeset " + " ".join(
+            f"v({integrator}.xota.{node})={value:.4g}"
+            for node, value in (("d1n", supply - drain), ("d1p", supply - drain), ("cmc", supply - mirror),
+                                ("cmd", supply - reference), ("cms", supply / 2 + shift), ("tail", tail),
+                                ("ctail", cm_tail))))
+    lines += [
         "Vdd vdd 0 {vdd}",
         "Xiref iref vdd 0 iref_source",
-        "Xbias iref vcm ib1 ib2 ib3 vbn vbl vbc vsh vbp vbpc 0 vdd 0 bias",
-        "Vib1 ib1 0 0.7",
-        "Vib2 ib2 0 0.7",
-        "Vib3 ib3 0 0.7",
-        "",
-        "* VIRTUAL GROUNDS HELD AT VCM",
-        "Evg vref 0 vcm 0 1",
-        "Vsensep vg1p vref 0",
-        "Vsensen vg1n vref 0",
+        "Xbias iref vcm ib_ota1 ib_ota2 ib_quant vbn vbl vbc vsh vbp vbpc 0 vdd 0 bias",
         "",
         "* CONTROLS",
         "* Conversion mode with the clock low, so each cell follows its own q to vg1p or vg1n.",
@@ -167,13 +187,36 @@ def deck(header, netlist, root, vdd, pairs=PAIRS, codes=SWEEP_CODES, extra=None,
         "Vretcal ret_cal 0 {vdd}",
         "Vretdump ret_dump 0 {vdd}",
         "Vretswap ret_swap 0 0",
+        "Vswin sw_in 0 0",
+        "Vrst int_rst 0 {vdd}",
     ]
     lines += [f"Vq{cell} q{cell} 0 0" for cell in range(CELLS)]
     lines += [f"Vdump{cell} dump{cell} 0 {{vdd}}" for cell in range(CELLS + 1)]
     lines += [f"Vt{cell}_{bit} t{cell}_{bit} 0 {{vdd}}" if MID_CODE >> bit & 1 else f"Vt{cell}_{bit} t{cell}_{bit} 0 0"
               for cell in range(CELLS) for bit in range(BITS)]
     lines.append(f"Xdac {codes_in} ck cal {dumps} ret_cal ret_swap ret_dump {trim_ports} "
-                 "vg1p vg1n vbn vbl vbc vsh vbp vbpc vdd 0 dac")
+                 "outp outn vbn vbl vbc vsh vbp vbpc vdd 0 dac")
+    lines += [
+        "",
+        "* CELL CURRENTS INTO THE VIRTUAL GROUNDS",
+        "Vsensep outp vg1p 0",
+        "Vsensen outn vg1n 0",
+        "",
+        "* LOOP FILTER IN RESET",
+        "* The first integrator holds vg1p and vg1n through Rz1 and its closed reset switches, with its",
+        "* input switches open as in calibration.",
+        "Xint1 inp inn vg1p vg1n v1p v1n vcm ib_ota1 sw_in int_rst vdd 0 integrator1",
+        "Xint2 v1p v1n vg2p vg2n v2p v2n vcm ib_ota2 int_rst vdd 0 integrator2",
+        "",
+        "* QUANTIZER",
+        "* Its decisions stay on their own nodes, because the q sources above steer the cells.",
+        f"Xquant v2p v2n ck ib_quant {decisions} vdd 0 quantizer",
+        "",
+        "* INPUT PORT DRIVER",
+        "Ecm drive_cm 0 vcm 0 1",
+        "Rinp drive_cm inp 100",
+        "Rinn drive_cm inn 100",
+    ]
     lines += ["", ".control", "setplot const", "",
               "* REFERENCE CELL ALONE",
               f"let code_n = {MID_CODE}"]
