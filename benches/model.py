@@ -441,13 +441,10 @@ BAND = (100, 250e3)
 
 
 def noise_deck(root):
-    """The noise bench with the DAC parked at code 7, without its DAC-alone copy, in fewer points.
-    The analysis finds its own operating point, so the bench's separate one is left out, and the gain
-    from input to v1 is checked instead."""
+    """The noise bench with the DAC parked at code 7, in fewer points. The analysis finds its own
+    operating point, so the bench's separate one is left out, and the gain from input to v1 is checked
+    instead."""
     text = open(os.path.join(root, "benches", "noise.sp")).read()
-    start = text.index("* DAC AND BIAS ALONE")
-    end = text.index(".control")
-    text = text[:start] + text[end:]
     text = text.replace(".include cells/", f".include {root}/cells/")
     text = text.replace(".include benches/", f".include {root}/benches/")
     start = text.index(".control")

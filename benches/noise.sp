@@ -40,22 +40,6 @@ Xdac vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 vdd 0 0 0
 + 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd
 + vg1p vg1n vbn vbl vbc vsh vbp vbpc vdd 0 dac
 
-* DAC AND BIAS ALONE
-* A copy into ideal virtual grounds gives their share, referred to the input through 8.0 kOhm.
-Xiref2 iref2 vdd 0 iref_source
-Xbias2 iref2 vcm2 ib2_ota1 ib2_ota2 ib2_quant vbn2 vbl2 vbc2 vsh2 vbp2 vbpc2 fast vdd 0 bias
-XMload4 ib2_ota1 ib2_ota1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMload5 ib2_ota2 ib2_ota2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMload6 ib2_quant ib2_quant 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Evg2 vref2 0 vcm2 0 1
-Vsensep vg2p vref2 0
-Vsensen vg2n vref2 0
-Hshare share 0 POLY(2) Vsensep Vsensen 0 -8k 8k
-Xdac2 vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 vdd 0 0 0
-+ 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd
-+ 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd
-+ vg2p vg2n vbn2 vbl2 vbc2 vsh2 vbp2 vbpc2 vdd 0 dac
-
 .control
 set num_threads=1
 op
@@ -70,10 +54,5 @@ noise v(v1p, v1n) Vdiff dec 20 100 250k
 setplot noise2
 let input_uv = inoise_total * 1e6
 echo "input_uv = $&input_uv"
-
-noise v(share) Vdiff dec 20 100 250k
-setplot noise4
-let dac_bias_uv = onoise_total * 1e6
-echo "dac_bias_uv = $&dac_bias_uv"
 .endc
 .end
