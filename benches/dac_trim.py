@@ -175,6 +175,15 @@ def deck(header, netlist, root, vdd, pairs=PAIRS, codes=SWEEP_CODES, extra=None,
             for node, value in (("d1n", supply - drain), ("d1p", supply - drain), ("cmc", supply - mirror),
                                 ("cmd", supply - reference), ("cms", supply / 2 + shift), ("tail", tail),
                                 ("ctail", cm_tail))))
+    # The ladder taps drive the comparators' preamplifiers apart, all but the middle one to a rail.
+    # Started between, their cross-coupled loads sent every point of some samples at ss and -40 C
+    # into gmin stepping.
+    preamplifiers = []
+    for k in range(7):
+        low, high = 0.05, supply - 0.6
+        prn, prp = (low, high) if k < 3 else (high, low) if k > 3 else (0.88, 0.88)
+        preamplifiers += [f"v(xquant.xcomp{k}.prn)={prn:.4g}", f"v(xquant.xcomp{k}.prp)={prp:.4g}"]
+    lines.append(".nodeset " + " ".join(preamplifiers))
     lines += [
         "Vdd vdd 0 {vdd}",
         "Xiref iref vdd 0 iref_source",
