@@ -173,9 +173,9 @@ def idle_nodes(time, values, at):
 
 # DC POINTS
 def dc_points(run, vdd, sar):
-    """The dac_trim search on the DAC alone for both cells, with DC points at their SAR codes.
-    The DAC and its bias come first in the core as in this deck, so the same seed gives them the
-    same mismatch draws as in the transient."""
+    """The dac_trim search for both cells, with DC points at their SAR codes. The DAC and its bias
+    come first in the core as in that deck, so the same seed gives them the same mismatch draws as
+    in the transient."""
     probes = [f"xdac.d{cell}" for cell in IDLE_CELLS]
     text = dac_trim.run(run, "dc", dac_trim.deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT,
                                                   vdd, pairs=[CELLS], extra={cell: [sar[cell]] for cell in CELLS},

@@ -18,10 +18,10 @@ SWEEP_CODES = (0, 32, 96, TOP_CODE)
 # a fit further than this from a measured code voids the DNL figure
 FIT_LIMIT_LSB = 0.25
 
-# Starting values by process for the integrators in reset: output common mode above vcm, the op-amps'
-# first-stage drains, common-mode mirror and reference below vdd, and their tail nodes, in V. Without
-# them every point fell back to gmin stepping (about 2500 iterations), and the loop nodes must start
-# within about 10 mV of their common mode, which the op-amps' common-mode loops hold 10 to 21 mV above vcm.
+# Starting values by process for the integrators in reset, in V: the loop nodes above vcm, the op-amps'
+# first-stage drains, common-mode mirror and reference below vdd, and their tails. They come from
+# converged points of sample 1. Without them and the preamplifiers' values below, every point fell
+# back to gmin stepping, about 2500 iterations. Other processes take the tt values.
 START = {
     "tt": (0.012, 0.66, 0.76, 0.74, 0.29, 0.23),
     "ss": (0.012, 0.83, 0.91, 0.88, 0.19, 0.14),
