@@ -92,15 +92,25 @@ class Parameters:
 
 # DAC CELLS, RETURN AND DELAY
 def return_lines(vdd):
-    """Operating points of the return alone, in conversion and in calibration, kept in const."""
-    lines = ["* RETURN, ALL CELLS DUMPED", "alter vretdump dc = 0"]
+    """Operating points of the return, in conversion and in calibration, kept in const. Cells 0 to 2
+    sink from vg1p and cells 3 to 5 from vg1n, because ota1 in reset cannot hold a virtual ground
+    against the return's 50 uA alone. Their own currents are read with the return dumped and added."""
+    lines = ["* RETURN, THREE CELLS A SIDE"]
+    for cell in range(6):
+        lines += [f"alter vdump{cell} dc = 0", f"alter vq{cell} dc = {vdd if cell < 3 else 0}"]
+    lines += ["op", "let cells_p = -i(vsensep)", "let cells_n = -i(vsensen)",
+              "set measured = $curplot", "setplot const",
+              "let cells_p = {$measured}.cells_p", "let cells_n = {$measured}.cells_n", "destroy $measured",
+              "alter vretdump dc = 0"]
     for calibration, names in ((0, ("return_p", "return_n")), (vdd, ("return_a", "return_b"))):
         lines += [f"alter vretcal dc = {calibration}", "op"]
-        lines += [f"let {name} = i(vsensep)" if k == 0 else f"let {name} = i(vsensen)"
-                  for k, name in enumerate(names)]
+        lines += [f"let {names[0]} = i(vsensep)", f"let {names[1]} = i(vsensen)"]
         lines += ["set measured = $curplot", "setplot const"]
-        lines += [f"let {name} = {{$measured}}.{name}" for name in names]
+        lines += [f"let {names[0]} = {{$measured}}.{names[0]} + cells_p",
+                  f"let {names[1]} = {{$measured}}.{names[1]} + cells_n"]
         lines += ["destroy $measured"]
+    for cell in range(6):
+        lines += [f"alter vdump{cell} dc = {vdd}", f"alter vq{cell} dc = 0"]
     return lines
 
 
@@ -172,7 +182,7 @@ def dac_parameters(parameters, header, netlist, folder, vdd):
         value = values(block.group(1), name)
         if not 5e-6 < abs(value) < 200e-6:
             fail(f"{name} of {value} A is outside any working range")
-        parameters.set(name, value, f"{source} with every cell dumped)")
+        parameters.set(name, value, f"{source} with three cells a side, whose own currents are added)")
     delay = switching_delay(os.path.join(folder, "delay.dat"), float(vdd))
     if not 0 < delay < 10e-9:
         fail(f"cell switching delay of {delay} s")
