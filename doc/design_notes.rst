@@ -300,6 +300,98 @@ Six digits from echo
    0.015 LSB, and ngspice's notes on stderr interleave with its output in a log.
    The trim deck prints its points with ``print`` into a file of its own.
 
+Virtual grounds of the trim deck
+   The dac_trim deck held vg1p and vg1n at vcm with an ideal amplifier, and
+   fixed 0.7 V sources took the bias block's outputs for the op-amps and the
+   quantizer. The deck now holds the virtual grounds with the first
+   integrator in reset, as in calibration. Its reset switches are closed, so
+   ota1 holds vg1p and vg1n through Rz1, and its input switches are open.
+   Zero-volt sources between the DAC's outputs and vg1p and vg1n read the
+   cell currents. ib_ota1, ib_ota2 and ib_quant feed ota1, the second
+   integrator (also in reset) and the quantizer as they sit in the core. The
+   quantizer's decisions go to nodes of their own, because the q sources
+   steer the cells. The far ends of the input resistors go to the port
+   driver at vcm through 100 ohm, as in the calibration bench, so that no
+   node is left to gmin behind the open switches.
+
+   The return stays dumped and the controls are those of the search before.
+   The two cells of a pair sink about 30 uA, which ota1's output stage
+   carries easily, and v1 moves by about 65 mV a side for a cell. The loop
+   filter and the quantizer follow the DAC in the deck as in the core, so a
+   seed still gives the bias and the DAC the same draws. In the calibration
+   bench the idle cells' source nodes agree between the transient and this
+   deck within 0.033 mV (draws_mv, against its 0.5 mV).
+
+   From the kit's starting guess every point of the new deck fell back to
+   gmin stepping, about 2500 iterations and 18 s a point at tt. The first
+   integrator alone converged in 27 iterations from vcm, so the second
+   integrator and the quantizer were the cause. The deck now starts these
+   nodes near their solution:
+
+   - the loop nodes 12 to 21 mV above vcm, and the op-amps' first-stage
+     drains, common-mode loop and tails at values for each process;
+   - the comparators' preamplifier outputs near the rails that the ladder
+     taps drive them to, and the middle one at 0.88 V.
+
+   With the first set alone, two of the first five samples at ss_cold still
+   fell back to gmin stepping at every point (run build/dev/trim_new,
+   stopped). With both, no point of the 24 samples below did.
+
+   The same seeds before and after (8 samples a corner, runs
+   build/dev/trim_old and build/dev/trim_new2):
+
+   ========  ==================  ===============  ===============  ================
+   Corner    spread_pct, worst   untrimmed_pct    dnl_lsb, worst   lsb_pct, both
+             before, after       before, after    before, after
+   ========  ==================  ===============  ===============  ================
+   tt        0.0293, 0.0292      0.227, 0.227     0.357, 0.358     0.0514 to 0.0516
+   ss_cold   0.0266, 0.0266      0.287, 0.287     0.405, 0.405     0.0477 to 0.0479
+   ff_hot    0.0302, 0.0366      0.185, 0.187     0.332, 0.332     0.0545 to 0.0546
+   ========  ==================  ===============  ===============  ================
+
+   Every best code is unchanged at tt and ss_cold. At ff_hot 7 of the 56
+   moved up by one code, and the spread of a sample moved by up to 0.014 %.
+   There ota1 holds the virtual grounds about 18 mV under vcm and 3 mV apart
+   (sample 1, reference cell steered), and at 125 C the cells' output
+   conductance is highest. We take that to be the cause, though it was not
+   isolated. dac_match stays at
+   0.0366 % against its 0.08 %. The calibration bench on the new deck reads
+   code_error_lsb of 0.368 and 0.686 LSB (tt, samples 1 and 2, run
+   build/dev/cal_new), against 0.36 and 0.69 LSB before (device bypass in
+   the calibration bench, below).
+
+Return not held in the model's DAC deck
+   The model bench reads the return's currents from the dac_trim deck with
+   every cell dumped. With the first integrator in the deck, the return's
+   50 uA a side in conversion pulled both virtual grounds to 1.47 V, because
+   ota1 in reset holds them only through Rz1 and the reset switch, which has
+   little overdrive there. return_p read 46.3 uA against 49.8 uA before (tt,
+   sample 1, run build/dev/model_new). Cells 0 to 2 now sink from vg1p and
+   cells 3 to 5 from vg1n while the return is read, and their own currents,
+   read with the return dumped, are added. return_p, return_n, return_a and
+   return_b then lie within 0.08 % of the old deck's, cell7_current and the
+   leg currents within 0.3 nA, and every other parameter is the same (tt,
+   samples 1 and 2, runs build/dev/model_old and build/dev/model_new2).
+   dac_delay reads 0.428 and 0.424 ns against 0.421 and 0.418 ns.
+
+   ======  ================  ================  =====================
+   Sample  sndr_db           sndr_uncal_db     Runs
+           before, after     before, after
+   ======  ================  ================  =====================
+   1       74.09, 73.76      70.54, 70.61      model_old, model_new2
+   2       74.70, 74.27      70.02, 69.79      model_old, model_new2
+   ======  ================  ================  =====================
+
+   The sndr row of 68 dB is met. Sample 1 now misses the 74 dB stretch row,
+   which 7 of 9 CI runs missed before (results of the model bench, below).
+
+DAC and bias share of the noise dropped
+   The noise bench printed the share of the DAC and bias (dac_bias_uv) from
+   a second copy of them into ideal virtual grounds. A real neighbour would
+   be the first integrator, whose own noise the share must leave out, so the
+   copy and its figure went. The row reads 29.5 and 31.4 uV at ss_cold,
+   -40 and 125 C (run build/dev/noise_new), and read 31.4 uV before.
+
 DAC array layout
 ----------------
 
@@ -561,7 +653,8 @@ DC reference too slow on the whole core
    with the integrators in reset and v1 read through Rz1. Each operating point
    needed true gmin stepping (24 s), and transient holds long enough for the
    trim legs cost 10 to 20 minutes a run. The search now runs the dac_trim
-   search on the DAC and its bias alone. Both come first in the core, so with
+   search on the DAC and its bias, which now sit on the loop filter in reset
+   (DAC, return and bias: virtual grounds of the trim deck). Both come first in the core, so with
    the same seed their mismatch draws are the same as in the transient: the
    bias lines of the two decks agreed within 1e-9 V in an operating point
    with mismatch (seed 1, tt), and the whole core agreed with the core inside
@@ -996,6 +1089,21 @@ dac_trim figures not reproducible to their last digits
    and 0.0005 LSB. The bypass stays open in the bench, because closing it
    raised the iterations at tt (77 from the start against 26) and the row
    reads a spread of 0.02 to 0.03 % against its 0.08 %.
+
+dac_trim with the loop filter in reset
+   The first integrator, the second integrator and the quantizer add 253 MOS
+   devices and 54 resistors and capacitors to the deck's 912 MOS devices. At
+   tt the 41 points of sample 1 take 1227 Newton iterations against 1160, so
+   the cost is in each iteration. Part of it is the 36 new
+   nodesets, since each one added 5 to 10 million instructions to a point of
+   the old deck (callgrind, above), but their share was not measured. The
+   same 24 samples (8 at each of tt, ss_cold and ff_hot, two jobs) took
+   345.7 CPU-seconds before and 796.1 after (runs build/dev/trim_old and
+   build/dev/trim_new2), 14.4 against 33.2 s a sample. By corner, a sample
+   took 13.6 against 31.8 s at tt, 17.2 against 38.5 s at ss_cold and 11.7
+   against 28.5 s at ff_hot (wall time of each sample's folder, one thread
+   each, the two runs one after the other on a shared machine). That is 2.2 to 2.4 times the old cost, over the 1.5 times that we
+   aimed for, and about 15 CPU-minutes more for the 48 samples of a CI run.
 
 Device bypass in the calibration bench
    The six calibration runs were the largest share of CI (about 80
