@@ -320,7 +320,8 @@ Virtual grounds of the trim deck
    filter and the quantizer follow the DAC in the deck as in the core, so a
    seed still gives the bias and the DAC the same draws. In the calibration
    bench the idle cells' source nodes agree between the transient and this
-   deck within 0.033 mV (draws_mv, against its 0.5 mV).
+   deck within 0.033 mV (draws_mv, against its 0.5 mV; tt, samples 1 and 2,
+   run build/dev/cal_new2).
 
    From the kit's starting guess every point of the new deck fell back to
    gmin stepping, about 2500 iterations and 18 s a point at tt. The first
@@ -357,7 +358,7 @@ Virtual grounds of the trim deck
    isolated. dac_match stays at
    0.0366 % against its 0.08 %. The calibration bench on the new deck reads
    code_error_lsb of 0.368 and 0.686 LSB (tt, samples 1 and 2, run
-   build/dev/cal_new), against 0.36 and 0.69 LSB before (device bypass in
+   build/dev/cal_new2), against 0.36 and 0.69 LSB before (device bypass in
    the calibration bench, below).
 
 Return not held in the model's DAC deck
