@@ -13,11 +13,15 @@ BENCHES = {
         "instance": "xi1",
         "virtual_ground": ("vg1p", "vg1n"),
         "output": ("v1p", "v1n"),
-        "includes": ["cells/integrator2.spice", "cells/quantizer.spice", "benches/include/ota_stage1.sp"],
+        "loop_nets": ("vg1p", "vg1n", "v1p", "v1n", "vg2p", "vg2n", "v2p", "v2n"),
+        "includes": ["cells/integrator2.spice", "cells/quantizer.spice", "cells/dac.spice",
+                     "benches/include/iref_source.sp", "benches/include/ota_stage1.sp"],
+        # drv sw_in rst cal ret_dump dump_idle dump_target dump_ref ck vdd, the DAC controls as the
+        # controller decodes them in converting, trimming (target steered) and its idle states
         "configurations": {
-            "conversion": "drv vcm on 0 ck vdd",
-            "calibration": "drv vcm 0 0 ck vdd",
-            "reset": "drv vcm 0 on ck vdd",
+            "conversion": "drv on 0 0 0 0 0 on ck vdd",
+            "calibration": "drv 0 0 on 0 on 0 0 ck vdd",
+            "reset": "drv 0 on 0 on on on on ck vdd",
         },
     },
     "ota2": {
@@ -26,10 +30,11 @@ BENCHES = {
         "instance": "xi2",
         "virtual_ground": ("vg2p", "vg2n"),
         "output": ("v2p", "v2n"),
-        "includes": ["cells/quantizer.spice", "benches/include/ota_stage2.sp"],
+        "loop_nets": ("vg2p", "vg2n", "v2p", "v2n"),
+        "includes": ["cells/quantizer.spice", "benches/include/iref_source.sp", "benches/include/ota_stage2.sp"],
         "configurations": {
-            "conversion": "drv vcm 0 ck vdd",
-            "reset": "drv vcm on ck vdd",
+            "conversion": "drv 0 ck vdd",
+            "reset": "drv on ck vdd",
         },
     },
 }
@@ -171,12 +176,15 @@ def write_netlists(bench, folder, netlist):
     return opamp
 
 
-def deck(name, bench, folder, header, opamp):
+def deck(name, bench, folder, header, opamp, configuration):
+    """One configuration alone, because three copies of the DAC and bias in one matrix made each
+    operating point about five times slower than the three apart."""
     root = os.getcwd()
     instance = bench["instance"]
     groundp, groundn = bench["virtual_ground"]
     outp, outn = bench["output"]
-    lines = [f"{name} loop gain in its integrator",
+    top = f"x{configuration}"
+    lines = [f"{name} loop gain in its integrator, {configuration}",
              ".param probe_v=0 probe_i=0 probe_cv=0 probe_ci=0",
              f".include {header}",
              f".include {folder}/cells_probed.spice",
@@ -185,7 +193,6 @@ def deck(name, bench, folder, header, opamp):
     lines += ["",
               "* SUPPLIES AND CONTROLS",
               "Vdd vdd 0 {vdd}",
-              "Vcm vcm 0 {vdd/2}",
               "Vdrv drv 0 {vdd/2} $ input driver common mode",
               "Von on 0 {vdd}",
               "* The clock is held low because the AC analysis needs one operating point;",
@@ -193,56 +200,55 @@ def deck(name, bench, folder, header, opamp):
               "* figures agree within 0.01 MHz and 0.01 deg).",
               "Vck ck 0 0",
               "",
-              "* CONFIGURATIONS"]
-    for configuration, ports in bench["configurations"].items():
-        lines.append(f"X{configuration} {ports} {bench['stage']}")
+              "* CONFIGURATION",
+              f"X{configuration} {bench['configurations'][configuration]} {bench['stage']}"]
 
-    def path(configuration, net):
-        return f"x{configuration}.{instance}.{net}"
+    # The set-reset latches are bistable and the loops start far off, so each operating point took
+    # gmin stepping, several seconds with the DAC and bias present. Both start where they settle.
+    latches = " ".join(f"v({top}.q{k})=0 v({top}.xq.xcomp{k}.qb)={{vdd}}" for k in range(7))
+    loops = " ".join(f"v({top}.{net})={{vdd/2}}" for net in bench["loop_nets"])
+    lines += ["", "* STARTING POINT", f".nodeset {latches}", f".nodeset {loops}"]
+
+    def path(net):
+        return f"{top}.{instance}.{net}"
 
     # vectors written in each run, keyed by the probe parameter that the run sets
-    runs = {"probe_v": [], "probe_i": [], "probe_cv": [], "probe_ci": []}
-    for configuration in bench["configurations"]:
-        top = f"x{configuration}"
-        runs["probe_v"] += [f"v({path(configuration, 'ap')})", f"v({path(configuration, 'an')})",
-                            f"v({top}.{outp})", f"v({top}.{outn})", f"v({top}.{groundp})", f"v({top}.{groundn})"]
-        if name == "ota1":
-            runs["probe_v"] += [f"v({top}.inp)", f"v({top}.inn)",
-                                f"v({path(configuration, 'xp')})", f"v({path(configuration, 'xn')})"]
-        runs["probe_i"] += [f"i(v.{top}.{instance}.vprobep)", f"i(v.{top}.{instance}.vproben)"]
-        runs["probe_cv"] += [f"v({path(configuration, opamp)}.{CONTROL_NET})",
-                             f"v({path(configuration, opamp)}.cmc_load)"]
-        runs["probe_ci"] += [f"i(v.{top}.{instance}.{opamp}.vprobe)"]
+    runs = {"probe_v": [f"v({path('ap')})", f"v({path('an')})", f"v({top}.{outp})", f"v({top}.{outn})",
+                        f"v({top}.{groundp})", f"v({top}.{groundn})"],
+            "probe_i": [f"i(v.{path('vprobep')})", f"i(v.{path('vproben')})"],
+            "probe_cv": [f"v({path(opamp)}.{CONTROL_NET})", f"v({path(opamp)}.cmc_load)"],
+            "probe_ci": [f"i(v.{path(opamp)}.vprobe)"]}
+    if name == "ota1":
+        runs["probe_v"] += [f"v({top}.inp)", f"v({top}.inn)", f"v({path('xp')})", f"v({path('xn')})"]
 
-    first = next(iter(bench["configurations"]))
     lines += ["",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
               "op",
-              f"let supply = -i(v.x{first}.vsupply)",
+              f"let supply = -i(v.{top}.vsupply)",
               'echo "supply $&supply"']
     for run, vectors in runs.items():
         lines += [f"alterparam {run}=1",
                   "reset",
                   "ac dec 40 1k 3g",
-                  f"wrdata {run}.dat {' '.join(vectors)}",
+                  f"wrdata {run}_{configuration}.dat {' '.join(vectors)}",
                   f"alterparam {run}=0"]
     lines += ["quit", ".endc", ".end"]
-    with open(os.path.join(folder, f"{name}_loop.sp"), "w") as handle:
+    with open(os.path.join(folder, f"{name}_{configuration}_loop.sp"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return runs
 
 
-def simulate(name, folder, runs):
+def simulate(name, folder, configuration, runs):
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("\n".join(SPICEINIT) + "\n")
     for run in runs:
-        if os.path.exists(os.path.join(folder, f"{run}.dat")):
-            os.remove(os.path.join(folder, f"{run}.dat"))
-    log = os.path.join(folder, f"{name}_loop.log")
+        if os.path.exists(os.path.join(folder, f"{run}_{configuration}.dat")):
+            os.remove(os.path.join(folder, f"{run}_{configuration}.dat"))
+    log = os.path.join(folder, f"{name}_{configuration}_loop.log")
     with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", f"{name}_loop.sp"], stdout=output,
+        done = subprocess.run(["ngspice", "-b", f"{name}_{configuration}_loop.sp"], stdout=output,
                               stderr=subprocess.STDOUT, cwd=folder)
     text = open(log).read()
     if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)", text):
@@ -253,7 +259,7 @@ def simulate(name, folder, runs):
 
     data = {}
     for run, vectors in runs.items():
-        path = os.path.join(folder, f"{run}.dat")
+        path = os.path.join(folder, f"{run}_{configuration}.dat")
         if not os.path.exists(path):
             fail(f"{path} was not written")
         table = np.loadtxt(path, skiprows=1, ndmin=2)
@@ -353,8 +359,14 @@ def main():
     folder = os.path.abspath(folder)
 
     opamp = write_netlists(bench, folder, netlist)
-    runs = deck(name, bench, folder, header, opamp)
-    supply, data = simulate(name, folder, runs)
+    supply, data = None, {}
+    for configuration in bench["configurations"]:
+        runs = deck(name, bench, folder, header, opamp, configuration)
+        current, vectors = simulate(name, folder, configuration, runs)
+        if "frequency" in data and not np.array_equal(data["frequency"], vectors["frequency"]):
+            fail(f"the {configuration} frequencies differ from the first configuration's")
+        supply = current if supply is None else supply
+        data.update(vectors)
     for key, value in figures(name, bench, supply, data, opamp).items():
         print(f"{key} = {value:.6g}")
 
