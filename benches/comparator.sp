@@ -1,5 +1,6 @@
 quantizer comparator offset and delay
 .include cells/quantizer.spice
+.include benches/include/iref_source.sp
 
 .csparam vcm={vdd/2}
 
@@ -9,14 +10,6 @@ Vdd vdd 0 {vdd}
 Vclk clk_src 0 pulse(0 {vdd} 1n 0.2n 0.2n 24.8n 50n)
 Rclk clk_src clk 50
 Xclock clk ck vdd 0 clockgen
-
-* BIAS CURRENT
-* The reference is a fixed voltage over a res_high_po resistor, copied into ibias, so the
-* ladder current tracks the sheet resistance as it does from the bias block.
-Vbg bg 0 1.2
-XRref bg ref_sense 0 sky130_fd_pr__res_high_po w=1.41 l=531
-Vref_sense ref_sense 0 0
-Fbias vdd ibias Vref_sense 1
 
 * V2 SOURCE
 * Forcing level until 6 ns, then the trial level; the control block rewrites both.
@@ -36,6 +29,12 @@ Cq3 q3 0 10f
 Cq4 q4 0 10f
 Cq5 q5 0 10f
 Cq6 q6 0 10f
+
+* BIAS FROM THE IREF PIN
+* The op-amps are not in this bench, so their bias outputs and the DAC lines end at the bias block.
+* It comes after the quantizer, so each seed still gives the comparators the mismatch they had.
+Xiref iref vdd 0 iref_source
+Xbias iref vcm_bias ib_ota1 ib_ota2 ibias vbn vbl vbc vsh vbp vbpc 0 vdd 0 bias
 
 .option klu
 

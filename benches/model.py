@@ -222,7 +222,6 @@ def loop_deck(header, folder, vdd):
              f".include {folder}/integrator1_probed.spice"]
     lines += [f".include {ROOT}/{path}" for path in bench["includes"]]
     lines += ["Vdd vdd 0 {vdd}",
-              "Vcm vcm 0 {vdd/2}",
               "Vdrv drv 0 {vdd/2}",
               "Von on 0 {vdd}",
               "Vck ck 0 0",
@@ -389,6 +388,7 @@ def comparator_deck(vdd):
     text = open(os.path.join(ROOT, "benches", "comparator.sp")).read()
     edits = [
         (".include cells/", f".include {ROOT}/cells/"),
+        (".include benches/", f".include {ROOT}/benches/"),
         ("foreach comp 3 6\n", "foreach comp 0 1 2 3 4 5 6\n"),
         ("let center = vector(4)\n", "let center = vector(7)\n"),
         ("  foreach side -1 1\n", "  let delay_worst = 0\n  foreach side -1\n"),
