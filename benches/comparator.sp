@@ -32,7 +32,6 @@ Cq6 q6 0 10f
 
 * BIAS FROM THE IREF PIN
 * The op-amps are not in this bench, so their bias outputs and the DAC lines end at the bias block.
-* It comes after the quantizer, so each seed still gives the comparators the mismatch they had.
 Xiref iref vdd 0 iref_source
 Xbias iref vcm_bias ib_ota1 ib_ota2 ibias vbn vbl vbc vsh vbp vbpc 0 vdd 0 bias
 
