@@ -96,6 +96,44 @@ Comparator bench over its CPU share
    whole-IP runs shared the machine, and 16.9 CPU-minutes in the CI run of
    the README, against the 15 aimed at.
 
+Ladder current from the bias block
+   The comparator bench copied a current of its own into the quantizer
+   through an F source, 1.2 V over a res_high_po resistor 531 um long. It now
+   takes ib_quant from the bias block, fed by an iref source at the iref
+   pin, and the search and its figures are as before. The middle offset
+   moved by 0.13 mV or less, but the outer one now carries the mismatch of
+   the bias mirrors, because the outer threshold is three ladder steps of the string
+   current times the segment resistance. Row figures, sigma of 30 samples
+   (comparator bench, runs build/dev/before_comparator_full and
+   build/dev/new_comparator_full):
+
+   =========  ==================  ==================  ===============
+   Corner     offset_mv           outer_offset_mv     delay_ns, worst
+              before, after       before, after       before, after
+   =========  ==================  ==================  ===============
+   tt         3.99, 4.07          3.82, 6.61          1.09, 1.00
+   ss_cold    4.17, 4.16          4.33, 8.09          1.81, 1.89
+   ff_hot     3.81, 3.94          3.40, 5.48          0.79, 0.77
+   =========  ==================  ==================  ===============
+
+   The outer row now fails at tt and ss_cold (limit 6 mV). Its mean also
+   moved, to 9.4 to 11.6 mV above the designed threshold (0.2 to 8.0 mV
+   before), because ib_quant is larger than the bench's own current was.
+   The PMOS master and outputs of the bias block (4 by 4 um) set most of the
+   spread. Copies of the bench with all of them and XMPon grown at the same
+   W/L gave 6.27 mV at 8 by 8 um and 5.74 mV at 12 by 12 um (ss_cold, 30
+   samples, runs build/dev/exp_bias8_cmp and exp_bias12_cmp), so the mirrors
+   are not the whole of it. The bias block also sets the DAC's gate line and
+   the noise figure, so it was not changed here, and the row stays missed.
+
+   The row took 11.8 CPU-minutes for its 90 runs (two jobs) against 8.8 for
+   the old bench, but the two ran under different loads on the machine.
+   Side by side on one core each, 10 samples at tt took 48.8 CPU-seconds
+   against 38.0 (+28 %) with 156 transients against 150 (runs
+   build/dev/side_new_cmp and side_old_cmp). Each transient costs about a
+   quarter more with the bias block's 51 elements beside the quantizer's
+   260, which is over the 10 % that the row may grow, and it stays so.
+
 Op-amps and integrators
 -----------------------
 
@@ -175,6 +213,114 @@ Loop too lively at low RC
    ===============================  ====  ==========  ======  ======
 
    The last two are crossed corners outside CI, run with the same bench.
+
+Benches on ideal bias and loads
+   The op-amp benches fed both op-amps and the quantizer from ideal 10 uA
+   sources, took vcm from an ideal source and loaded vg1p and vg1n with
+   200 fF in place of the DAC. The bias block gives 8.31 uA at ss, 1.7 V and
+   125 C and 11.96 uA at ff, 1.9 V and -40 C, so the ideal sources hid the
+   slow corner. Each configuration now holds an iref source at the iref pin
+   and the bias block, whose ib_ota1, ib_ota2 and ib_quant feed the op-amps
+   and the quantizer and whose divider gives vcm. The ota1 bench also holds
+   the whole DAC on vg1p and vg1n (the extracted array, the eight cells and
+   the return). Its controls stand at the levels that the controller decodes
+   in each state, every trim at mid code and the clock held low as before:
+
+   ===========  ===  =============================  ==================
+   Config.      cal  dump                           Return
+   ===========  ===  =============================  ==================
+   conversion   0    reference cell only            3.5 units a side
+   calibration  1    all but cell 3 and reference   one unit a side
+   reset        0    every cell                     dumped
+   ===========  ===  =============================  ==================
+
+   In conversion the cells hold code 4 (q0 to q3 high), the code nearest
+   v2 at zero, so ota1 carries one unit of difference at DC. The reset
+   configuration takes the levels of the controller's idle states, the
+   only ones outside trimming in which the integrators are reset. The ota2
+   bench has no DAC, and ib_ota1 and the DAC lines end at the bias block.
+
+   Row figures, worst of -40 and 125 C, before (ideal sources, runs
+   build/dev/before_ota_tt and before_ota_corners) and after (the bias
+   block, the DAC and the ota2 sizing below, run build/dev/final_ota):
+
+   ===================  ==============  ==============  ==============
+   Row (limit)          tt              ss_cold         ff_hot
+                        before, after   before, after   before, after
+   ===================  ==============  ==============  ==============
+   ota1_gain (50 dB)    56.25, 56.25    57.86, 57.97    52.44, 52.58
+   ota1_ugf (60 MHz)    131.0, 121.6    167.4, 111.0    116.0, 135.1
+   ota1_pm (55 deg)     71.3, 79.4      77.4, 84.5      64.6, 73.9
+   ota1_cm_pm (45 deg)  66.1, 66.0      70.9, 69.9      59.6, 60.9
+   ota2_ugf (100 MHz)   123.8, 142.0    123.8, 123.0    126.2, 166.0
+   ota2_pm (45 deg)     62.4, 57.2      67.1, 61.6      57.9, 52.8
+   ota2_cm_pm (45 deg)  58.7, 57.1      64.3, 62.2      52.1, 51.6
+   ===================  ==============  ==============  ==============
+
+   ota1's phase margin rose by 7 to 9 deg at every corner with the DAC in
+   place of the 200 fF (the DAC's load on vg1 was not measured apart). Its
+   UGF follows the bias current, 111.0 MHz at ss and 125 C. ota1_gain keeps
+   2.6 dB over its limit at ff_hot and 125 C.
+
+Operating points with the DAC present
+   With three copies of the DAC and bias in one deck every operating point
+   went through gmin stepping and took about 17 s, and an ota1 run took
+   398 CPU-seconds at tt against 26 before (runs build/dev/new_ota1_tt_a and
+   build/dev/before_ota1_tt). Nodesets from a converged point showed that
+   Newton stalled on the metastable set-reset latches of the quantizer
+   (q at 0.91 V) together with the loop nodes. The latches now start
+   decided (q low) and the loop nodes at vdd/2, which removed the gmin
+   stepping, and each configuration runs in its own deck, because the three
+   together in one matrix took about five times as long as the three apart.
+   The figures are unchanged to the printed digit, and the run takes 91
+   CPU-seconds at tt (run build/dev/new_ota1_tt_c).
+
+ota2 UGF on the bias block's current
+   On 8.31 uA at ss and 125 C ota2's loaded UGF fell from 123.8 to
+   100.5 MHz (ota2 bench, run build/dev/new_ota_corners), under the 110 MHz
+   that a 10 % margin on the 100 MHz row asks for. A smaller Miller
+   capacitor alone (1.10 pF) gave 113.8 MHz, and a 20 % larger input pair
+   current 115.4 MHz, but each left the common-mode margin at ff_hot and
+   125 C under 49.5 deg (47.9 and 46.6 deg, runs build/dev/exp_ota2A_run
+   and exp_ota2B_run). We made three changes:
+
+   - The Miller capacitors are 1.10 pF (1.35 pF before).
+   - The output stage carries 400 uA a side (330 uA before), XM5 and XM6
+     grown with it, which raises the second pole of both loops.
+   - The common-mode sense capacitors are 200 fF (100 fF), whose lead
+     offsets the faster common-mode loop.
+
+   The supply current of ota2 grows by 0.13 to 0.15 mA (ota2 bench, tt,
+   -40 and 125 C, runs build/dev/new_ota2_tt and final_ota), about 0.25 mW
+   at 1.8 V, so the power row should read about 4.9 mW against its 6.5 mW.
+   This is an estimate, and the modulator bench was not rerun. The two
+   capacitor changes without the output stage would have cost no power, but
+   left 50.5 and 50.1 deg of margin at ff_hot and 125 C, within 1 deg of
+   49.5 deg (run build/dev/exp_ota2D_run).
+
+Loop deck of the model on the same neighbours
+   The model's loop deck is the ota1 bench's conversion configuration, so it
+   now carries the bias block, the DAC and the resized ota2 as well, and
+   its ideal vcm source went. Its comparator deck is the comparator bench,
+   so the thresholds now come from the bias block's ib_quant. They lie 4 to
+   5 % wide of the designed ladder steps (comp0 -20.5 mV and comp6
+   +21.6 mV at ss_cold, sample 1), so ib_quant drives the strings harder
+   than the bench's own copy did. Results with 2 samples (model bench,
+   schematic with the extracted array):
+
+   =========================  ==================  ==============
+   Row (limit)                tt, before, after   ss_cold, after
+   =========================  ==================  ==============
+   sndr (68 dB)               74.09, 72.44        72.68
+   sndr_uncalibrated (60 dB)  70.02, 68.93        67.51
+   =========================  ==================  ==============
+
+   Runs build/dev/before_model_tt, final_model_tt and final_model_ss_cold.
+   The transistor records of the modulator bench already ran on the bias
+   block's current, so only the model moved. The loop deck took 44 to 65
+   CPU-seconds a sample against 3 before, most of it in gmin stepping. The
+   op-amp benches' nodesets did not remove it there (run
+   build/dev/final_model_tt_nodeset), so the deck was left as it was.
 
 DAC, return and bias
 --------------------
