@@ -31,7 +31,8 @@ BENCHES = {
         "virtual_ground": ("vg2p", "vg2n"),
         "output": ("v2p", "v2n"),
         "loop_nets": ("vg2p", "vg2n", "v2p", "v2n"),
-        "includes": ["cells/quantizer.spice", "benches/include/iref_source.sp", "benches/include/ota_stage2.sp"],
+        "includes": ["cells/quantizer.spice", "benches/include/iref_source.sp",
+                     "benches/include/ota_stage2.sp"],
         "configurations": {
             "conversion": "drv 0 ck vdd",
             "reset": "drv on ck vdd",
