@@ -295,8 +295,9 @@ ota2 UGF on the bias block's current
    at 1.8 V, so the power row should read about 4.9 mW against its 6.5 mW.
    The modulator bench then read 4.93 mW and a sinc3 SNDR of 82.4 dB at tt
    (run build/dev/final_modulator_tt), against 4.67 mW and 82.7 dB in the
-   CI run of the README. The other corners of the modulator and the noise
-   bench were not rerun, since ota1 did not change. The two
+   CI run of the README. The modulator bench was not rerun at ss_cold and
+   ff_hot, and the noise bench was not rerun because ota1 did not change.
+   The two
    capacitor changes without the output stage would have cost no power, but
    left 50.5 and 50.1 deg of margin at ff_hot and 125 C, within 1 deg of
    49.5 deg (run build/dev/exp_ota2D_run).
