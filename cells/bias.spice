@@ -1,28 +1,28 @@
 .subckt bias iref vcm ib_ota1 ib_ota2 ib_quant vbn vbl vbc vsh vbp vbpc fast vdd vss
 * REFERENCE DIODE AND NMOS MIRRORS
-XMref iref iref vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=20 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 m=4
-XMNpm vbpm iref vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=20 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 m=4
-XMNpc vbpmc iref vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=20 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 m=4
-XMNrm vbp iref vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=20 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 m=4
-XMNrc vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=20 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 m=4
+XMref iref iref vss vss sky130_fd_pr__nfet_01v8 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one device, so its whole area counts against the master's mismatch
+XMNpm vbpm iref vss vss sky130_fd_pr__nfet_01v8 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMNpc vbpmc iref vss vss sky130_fd_pr__nfet_01v8 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMNrm vbp iref vss vss sky130_fd_pr__nfet_01v8 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMNrc vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * PMOS MASTER
-XMPm pm_x vbpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPm pm_x vbpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 256 um2, because the ladder current sets the outer thresholds
 XMPmc vbpm vbpmc pm_x vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPcb vbpmc vbpmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CASCODED OUTPUTS
-XMPo1 o1_x vbpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPo1 o1_x vbpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMPo1c ib_ota1 vbpmc o1_x vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPo2 o2_x vbpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPo2 o2_x vbpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMPo2c ib_ota2 vbpmc o2_x vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPo3 o3_x vbpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPo3 o3_x vbpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMPo3c ib_quant vbpmc o3_x vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPon on_x vbpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.18 l=4 ad=6.4322 as=6.4322 pd=44.94 ps=44.94 $ 55.4 uA, four units less their trim share
+XMPon on_x vbpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=88.72 l=16 ad=25.73 as=25.73 pd=178.0 ps=178.0 $ 55.4 uA, four units less their trim share
 XMPonc vbl vbpmc on_x vdd sky130_fd_pr__pfet_01v8_lvt w=22.18 l=1 ad=6.4322 as=6.4322 pd=44.94 ps=44.94
-XMPoc oc_x vbpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPoc oc_x vbpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMPocc vbc vbpmc oc_x vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPos os_x vbpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPos os_x vbpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMPosc vsh vbpmc os_x vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * DAC GATE LINE

@@ -123,8 +123,25 @@ Ladder current from the bias block
    spread. Copies of the bench with all of them and XMPon grown at the same
    W/L gave 6.27 mV at 8 by 8 um and 5.74 mV at 12 by 12 um (ss_cold, 30
    samples, runs build/dev/exp_bias8_cmp and exp_bias12_cmp), so the mirrors
-   are not the whole of it. The bias block also sets the DAC's gate line and
-   the noise figure, so it was not changed here, and the row stays missed.
+   are not the whole of it.
+
+   The bias block was then changed. The reference diode and the NMOS
+   mirrors from iref became single devices of 15 by 20 um in place of four
+   copies of 3.75 by 20 um, which share one mismatch draw, and every PMOS
+   mirror device (master, the five unit outputs and XMPon) went to L 16 um at
+   the same W/L (16 by 16 um, XMPon 88.72 by 16 um), so that all of them keep
+   one length. The cascodes are unchanged. The outer row then read 4.74, 5.37
+   and 4.20 mV at tt, ss_cold and ff_hot (30 samples, runs
+   build/dev/cmp_bias16 and a copy at ss_cold), 10.5 % inside the limit at
+   ss_cold. At 12 by 12 um it read 5.61 mV at ss_cold (build/dev/cmp_bias12).
+   A diode of 16 by 8 um in the ladder in place of 8 by 4 um gave 4.50 mV,
+   but its length differs from the sinks', which moved the outer threshold
+   by -46 mV, and with its width tuned at ss_cold it still moved by +4 to
+   +24 mV over the corners, so the ladder keeps its diode. With the new
+   bias block, ota2 at ss_cold read 123.0 MHz and 61.6 deg at 125 C, ota1
+   110.8 MHz and 84.5 deg, the noise 31.3 uV and dac_match 0.029 % in two
+   samples (runs build/dev/ota2_bias16, ota1_bias16, noise_bias16 and
+   trim_bias16). The other rows were rerun in the CI run of the README.
 
    The row took 11.8 CPU-minutes for its 90 runs (two jobs) against 8.8 for
    the old bench, but the two ran under different loads on the machine.
