@@ -2,6 +2,8 @@ first integrator input noise with the dac parked at code 7
 * Input-referred noise from 100 Hz to 250 kHz is a .noise estimate, because ngspice devices are silent in a transient.
 * The integrated totals of ngspice are already rms values.
 .include cells/integrator1.spice
+.include cells/integrator2.spice
+.include cells/quantizer.spice
 .include cells/dac.spice
 .include benches/include/iref_source.sp
 
@@ -11,8 +13,6 @@ Vdd vdd 0 {vdd}
 Xiref iref vdd 0 iref_source
 Xbias iref vcm ib_ota1 ib_ota2 ib_quant vbn vbl vbc vsh vbp vbpc fast vdd 0 bias
 Vfast fast 0 0
-XMload2 ib_ota2 ib_ota2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMload3 ib_quant ib_quant 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * DIFFERENTIAL INPUT
 * The DC servo centres v1 at the operating point; its time constant of 1e6 s leaves it open in band.
@@ -39,6 +39,14 @@ Xdac vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 vdd 0 0 0
 + 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd
 + 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd
 + vg1p vg1n vbn vbl vbc vsh vbp vbpc vdd 0 dac
+
+* NEXT STAGES
+* The second integrator sits in reset, which closes it at DC, and loads v1 through R2 as it does in
+* conversion. The quantizer takes ib_quant with its clock held low.
+Xint2 v1p v1n vg2p vg2n v2p v2n vcm ib_ota2 vdd vdd 0 integrator2
+Vck ck 0 0
+Xquant v2p v2n ck ib_quant q0 q1 q2 q3 q4 q5 q6 vdd 0 quantizer
+.nodeset v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0
 
 .control
 set num_threads=1

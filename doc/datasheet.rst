@@ -82,9 +82,11 @@ Every row of the specification is listed below with its worst figure over the
 corners, temperatures and mismatch samples that the row names. The table is
 generated from signoff runs by ``make plots`` (or ``make spec-table`` for the
 table alone), and the list under each table names the run that gave each row.
-A row that the named runs did not measure reads not measured. The table and
-plots below come from the CI run of commit 93491f6 (a fresh clone, 21 December
-2026), whose folders the generated file names.
+The status column is signoff's own, read from the report of the run that gave
+the row (met, missed, or open for a row on the pending list); a row that no
+named run measured reads not measured. The table and plots below come from the
+CI run of commit COMMIT (a fresh clone pinned to two cores, 21 December 2026),
+whose folders the generated file names.
 
 The source column gives what was simulated:
 

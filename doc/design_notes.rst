@@ -560,6 +560,17 @@ DAC and bias share of the noise dropped
    copy and its figure went. The row reads 29.5 and 31.4 uV at ss_cold,
    -40 and 125 C (run build/dev/noise_new), and read 31.4 uV before.
 
+Noise bench without its next stages
+   The noise bench loaded ib_ota2 and ib_quant with NMOS diodes of its own,
+   and nothing loaded v1. The second integrator (in reset, which closes it
+   at DC and leaves R2 loading v1 as in conversion) and the quantizer (clock
+   held low, latches started at zero) now take those currents. input_uv read
+   28.9, 31.3 and 27.0 uV at tt, ss_cold and ff_hot at 125 C (runs
+   build/dev/noise_next and noise_next2), against 29.1, 31.3 and 27.0 uV with
+   the diodes. The model bench's noise deck, which edits this deck, gave
+   27.4 uV at tt (build/dev/model_noise_next). This change came after the CI
+   run that the README names, so that run holds the diode loads.
+
 DAC array layout
 ----------------
 
@@ -877,6 +888,29 @@ Swing over budget at ff_hot
    a side that the plan budgets. At the chosen settings the peaks were 0.48 and
    0.62 V. The loop and the quantizer changes under op-amps and integrators
    and under quantizer brought them to 0.21 and 0.32 V (82.9 dB).
+
+One record at ff_hot after the op-amp and bias changes
+   With ota2 resized for its UGF on the real bias and the bias block's
+   mirrors grown, the main row read 74.6 dB at ff_hot in one record (run
+   build/dev/mod_ff_bias16), against 82.9 dB before. To tell the two changes
+   apart, the same record was run with each of them alone (copies of the
+   tree, runs under /tmp, not kept):
+
+   =================  ==============  ========  =========  =========
+   ota2               Bias block      sinc3     v1 peak    v2 peak
+                                      (dB)      (V)        (V)
+   =================  ==============  ========  =========  =========
+   before             before          82.9      0.27       0.34
+   before             after           82.0      0.26       0.39
+   after              before          88.4      0.22       0.35
+   after              after           74.6      0.24       0.35
+   =================  ==============  ========  =========  =========
+
+   Neither change alone lowers the figure, and the swings stay inside the
+   0.45 V budget, so we read the 74.6 dB as the scatter of one chaotic
+   512-code record, which is wider at ff_hot than the 2.5 dB that the tt
+   records showed. It is still 4.6 dB above the row's 70 dB. A median over
+   several records or noise seeds was not run.
 
 Simulator settings
    The whole-IP benches include ``benches/include/whole_ip_options.sp``:
