@@ -200,7 +200,7 @@ def mid_code_dac_deck(header, netlist, vdd):
     """The model bench's DAC deck with each pair of cells measured once at mid code in place of its trim
     search. With calibration off every trim stays at mid code, so that point is all the model reads."""
     text = loop_model.dac_deck(header, netlist, ROOT, vdd)
-    start, end = text.find("\n* CELLS "), text.find("* RETURN, ALL CELLS DUMPED")
+    start, end = text.find("\n* CELLS "), text.find(loop_model.RETURN_HEADING)
     if start < 0 or end < start or text.count(DELAY_TRANSIENT[0]) != 1:
         raise MeasurementError("the model bench's DAC deck no longer holds its cell searches and delay transient")
     text = text.replace(*DELAY_TRANSIENT)
@@ -242,7 +242,8 @@ def mid_code_dac_parameters(parameters, header, netlist, folder, vdd):
         value = loop_model.values(block.group(1), name)
         if not 5e-6 < abs(value) < 200e-6:
             raise MeasurementError("%s of %s A is outside any working range" % (name, value))
-        parameters.set(name, value, "mid-code DAC deck (DAC, return and bias; DC points with every cell dumped)")
+        parameters.set(name, value, "mid-code DAC deck (DAC, return and bias; DC points with three cells a "
+                                    "side, whose own currents are added)")
     delay = loop_model.switching_delay(os.path.join(folder, "delay.dat"), float(vdd))
     if not 0 < delay < 10e-9:
         raise MeasurementError("cell switching delay of %s s" % delay)

@@ -91,11 +91,14 @@ class Parameters:
 
 
 # DAC CELLS, RETURN AND DELAY
+RETURN_HEADING = "* RETURN, THREE CELLS A SIDE"
+
+
 def return_lines(vdd):
     """Operating points of the return, in conversion and in calibration, kept in const. Cells 0 to 2
     sink from vg1p and cells 3 to 5 from vg1n, because ota1 in reset cannot hold a virtual ground
     against the return's 50 uA alone. Their own currents are read with the return dumped and added."""
-    lines = ["* RETURN, THREE CELLS A SIDE"]
+    lines = [RETURN_HEADING]
     for cell in range(6):
         lines += [f"alter vdump{cell} dc = 0", f"alter vq{cell} dc = {vdd if cell < 3 else 0}"]
     lines += ["op", "let cells_p = -i(vsensep)", "let cells_n = -i(vsensen)",

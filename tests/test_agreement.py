@@ -176,3 +176,20 @@ def test_failed_model_run_fails(tmp_path, monkeypatch, body):
     fake_model(tmp_path, monkeypatch, body)
     with pytest.raises((MeasurementError, OSError)):
         agreement.model_codes(str(tmp_path), "parameters.txt", 0.3, 1)
+
+
+# MODEL SIDE DAC DECK
+def test_mid_code_deck_replaces_every_search():
+    text = agreement.mid_code_dac_deck("header.spice", "cells.spice", "1.8")
+    assert "* CELLS 0 AND 1 AT MID CODE" in text and "* CELLS 6 AT MID CODE" in text
+    assert "while step" not in text
+    assert agreement.DELAY_TRANSIENT[1] in text and agreement.DELAY_TRANSIENT[0] not in text
+    assert text.count(agreement.loop_model.RETURN_HEADING) == 1
+
+
+def test_mid_code_deck_without_its_return_fails(monkeypatch):
+    deck = agreement.loop_model.dac_deck
+    heading = agreement.loop_model.RETURN_HEADING
+    monkeypatch.setattr(agreement.loop_model, "dac_deck", lambda *args: deck(*args).replace(heading, "* RETURN"))
+    with pytest.raises(MeasurementError):
+        agreement.mid_code_dac_deck("header.spice", "cells.spice", "1.8")
