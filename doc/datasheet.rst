@@ -85,7 +85,7 @@ table alone), and the list under each table names the run that gave each row.
 The status column is signoff's own, read from the report of the run that gave
 the row (met, missed, or open for a row on the pending list); a row that no
 named run measured reads not measured. The table and plots below come from the
-CI run of commit COMMIT (a fresh clone pinned to two cores, 21 December 2026),
+CI run of commit COMMIT (a fresh clone on the 8-core machine, 21 December 2026),
 whose folders the generated file names.
 
 The source column gives what was simulated:
@@ -287,13 +287,21 @@ other blocks are simulated from their schematics.
 Open items
 ----------
 
-Every binding row is met in that CI run. Two items stay
-open:
+Every binding row of the modulator configuration is met in that CI run. These items
+stay open:
 
-- The stretch row sndr_stretch reads 72.4 dB against 74 dB (model, ff_hot,
-  RC 1.2). The ideal loop itself reads 72.6 dB at RC 1.2, so the row needs
-  other loop coefficients. Stretch rows are printed and gate nothing.
-- The dac_match row of the drawn array's own configuration is on the
-  project's pending list, because signoff reports it unmeasured while the
-  cells beside the array are not drawn. The same row in the modulator
-  configuration, on the same extracted array, is met.
+- The stretch row sndr_stretch reads 71.4 dB against 74 dB (model, ss_cold). The
+  ideal loop itself reads 72.6 dB at RC 1.2, so the row needs other loop
+  coefficients. Stretch rows are printed and gate nothing.
+- The dac_match row of the drawn array's own configuration is open, because
+  signoff holds an analog row on extracted netlists only and the blocks beside
+  the array in its bench (DAC cells, return, bias, both op-amps and the
+  quantizer) are not drawn yet. The same row in the modulator configuration, on
+  the same extracted array, is met.
+- ota1_gain is met with 2.6 dB of margin, under the 10 % aimed at.
+- Known findings not built yet, each a row of the project's pending list: the
+  input switches' overdrive at ss_cold (the main row read 69.5 dB there with the
+  input common mode 50 mV above vcm, so the input common mode must stay at vcm
+  within a few tens of mV until they are repaired), the model's agreement in
+  motion, calibration under noise, the gain error that calibration adds (up to
+  about 1 %), a deglitched rst_n and the decimation filter.

@@ -1478,6 +1478,18 @@ Simulator settings on a short record
    rejected 91 steps. The whole-IP settings stay, and the other four inputs
    were not run with the 10 ns limit.
 
+The two-core run
+   CI pinned to two cores (``taskset -c 0,1 bash .ci/run``, fresh clone of
+   97e92a5, empty HOME) took 93.5 minutes and 180.6 CPU-minutes, with the
+   benches on their real neighbours and the new bias block. Its agreement
+   runs stopped in the model side, because agreement.py found the model
+   bench's DAC deck by a heading (``* RETURN, ALL CELLS DUMPED``) that the
+   deck had renamed when the return's measurement moved to three cells a
+   side. Both benches now share the heading as a constant of the model bench,
+   and a unit test builds the mid-code deck without any simulation. The
+   transistor side had already run, 0.63 s a clock. The table by bench is
+   in the README (Run time).
+
 Calibration logic
 -----------------
 

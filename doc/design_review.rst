@@ -5,8 +5,8 @@ The plan was reviewed by reading, before any circuit existed, against the
 specification alone. Each fault below came with a worked failing case. A second
 reading of the plan later added two cases, listed at the end. The last column
 names the row or run of this project that covers the fault. Every row named
-there was run in the CI run of commit 93491f6 (README, Results), which gives
-its figure, and met there; a run outside CI is named where it stands.
+there was run again in the CI run that the README names under Results, which
+gives its figure, and met there; a run outside CI is named where it stands.
 
 Serious faults
 --------------
