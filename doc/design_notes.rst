@@ -566,10 +566,9 @@ Noise bench without its next stages
    at DC and leaves R2 loading v1 as in conversion) and the quantizer (clock
    held low, latches started at zero) now take those currents. input_uv read
    28.9, 31.3 and 27.0 uV at tt, ss_cold and ff_hot at 125 C (runs
-   build/dev/noise_next and noise_next2), against 29.1, 31.3 and 27.0 uV with
-   the diodes. The model bench's noise deck, which edits this deck, gave
-   27.4 uV at tt (build/dev/model_noise_next). This change came after the CI
-   run that the README names, so that run holds the diode loads.
+   build/dev/noise_next and noise_next2), against 28.9, 31.3 and 27.0 uV with
+   the diodes in the two-core CI run of 97e92a5. The model bench's noise
+   deck, which edits this deck, gave 27.4 uV at tt (build/dev/model_noise_next).
 
 DAC array layout
 ----------------
