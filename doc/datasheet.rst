@@ -85,7 +85,7 @@ table alone), and the list under each table names the run that gave each row.
 The status column is signoff's own, read from the report of the run that gave
 the row (met, missed, or open for a row on the pending list); a row that no
 named run measured reads not measured. The table and plots below come from the
-CI run of commit COMMIT (a fresh clone on the 8-core machine, 21 December 2026),
+CI run of commit de23d7b (a fresh clone on the 8-core machine, 21 December 2026),
 whose folders the generated file names.
 
 The source column gives what was simulated:
@@ -290,7 +290,7 @@ Open items
 Every binding row of the modulator configuration is met in that CI run. These items
 stay open:
 
-- The stretch row sndr_stretch reads 71.4 dB against 74 dB (model, ss_cold). The
+- The stretch row sndr_stretch reads 71.6 dB against 74 dB (model, ss_cold). The
   ideal loop itself reads 72.6 dB at RC 1.2, so the row needs other loop
   coefficients. Stretch rows are printed and gate nothing.
 - The dac_match row of the drawn array's own configuration is open, because

@@ -89,6 +89,7 @@ def test_stretch_row_missed(tmp_path):
     table = summaries(make_run(tmp_path / "run", lines + stretch, report))
     assert table["sndr_stretch"]["status"] == "missed (stretch)"
     assert table["sndr_stretch"]["figure"] == "70.5"
+    assert table["sndr_uncalibrated"]["status"] == "met (stretch)"
 
 
 # ROWS NOT MEASURED

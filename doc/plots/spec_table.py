@@ -120,7 +120,7 @@ def read_statuses(run):
             status = "missed"
         statuses[item["name"]] = status
     for note in notes:
-        stretch = re.match(r"stretch row (\S+), (met|missed):", note)
+        stretch = re.match(r"stretch row (\S+), (met|missed)( on the \w+)?:", note)
         if stretch:
             statuses[stretch.group(1)] = f"{stretch.group(2)} (stretch)"
     return statuses

@@ -65,7 +65,7 @@ scaled together by 0.85, so the thresholds sit at 0, +-0.136, +-0.272 and +-0.40
 
 ## Results
 
-Every figure below is from one `.ci/run` on a fresh clone of commit GREEN (CI run of
+Every figure below is from one `.ci/run` on a fresh clone of commit de23d7b (CI run of
 21 December 2026 on the 8-core machine, folder build/signoff/ of that clone), the worst over
 the corners, temperatures and samples that the row names. The corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.7 V, -40 C, res and cap high) and ff_hot (ff, 1.9 V, 125 C, res and cap
@@ -77,11 +77,11 @@ real next stage. The status is signoff's own.
 
 | Row | Limit | Figure | Bench | Worst at | Source | Status |
 |---|---|---|---|---|---|---|
-| sndr | >= 68 dB | 71.4 dB | model, worst of the measured RC and 0.8, 1.0, 1.2 of nominal, 3 samples | ss_cold sample 1 | model | met |
-| sndr_tt (project row) | >= 68 dB | 72.2 dB | model, the sndr row's tt runs | tt sample 3 | model | met |
-| sndr_stretch (stretch) | >= 74 dB | 71.4 dB | model | ss_cold sample 1 | model | missed, printed |
-| sndr_uncalibrated (stretch) | >= 60 dB | 65.5 dB | model, calibration off | ss_cold sample 3 | model | met |
-| agreement | <= 0.3 % FS | AGREE | agreement, 256 codes at five DC inputs | AGREEWHERE | model and extracted array | met |
+| sndr | >= 68 dB | 71.6 dB | model, worst of the measured RC and 0.8, 1.0, 1.2 of nominal, 3 samples | ss_cold sample 1 | model | met |
+| sndr_tt (project row) | >= 68 dB | 72.9 dB | model, the sndr row's tt runs | tt sample 1 | model | met |
+| sndr_stretch (stretch) | >= 74 dB | 71.6 dB | model | ss_cold sample 1 | model | missed, printed |
+| sndr_uncalibrated (stretch) | >= 60 dB | 65.4 dB | model, calibration off | ss_cold sample 3 | model | met |
+| agreement | <= 0.3 % FS | 0.167 % | agreement, 256 codes at five DC inputs | ff_hot, vin 0.0 | model and extracted array | met |
 | main_tt | >= 70 dB | 81.7 dB | modulator (sinc3 SNDR, -3 dBFS, 1 cycle in 512 codes) | tt | extracted array | met |
 | main | >= 70 dB | 74.6 dB (81.7 at tt, 76.4 at ss_cold) | modulator | ff_hot | extracted array | met |
 | power | <= 6.5 mW | 4.93 mW | modulator (supply current while converting) | tt | extracted array | met |
@@ -97,7 +97,7 @@ real next stage. The status is signoff's own.
 | ota2_ugf (project row) | >= 100 MHz | 123.0 MHz | ota2 (loaded by the quantizer) | ss_cold, 125 C | schematic | met |
 | ota2_pm | >= 45 deg | 52.8 deg | ota2 | ff_hot, 125 C | schematic | met |
 | ota2_cm_pm | >= 45 deg | 51.5 deg | ota2 | ff_hot, 125 C | schematic | met |
-| noise | <= 35 uV | NOISE (.noise estimate) | noise (DAC at code 7, integrator2 and quantizer as loads) | ss_cold, 125 C | schematic | met |
+| noise | <= 35 uV | 31.3 uV (.noise estimate) | noise (DAC at code 7, integrator2 and quantizer as loads) | ss_cold, 125 C | schematic | met |
 | logic_bench | 0 failures | 0 | logic (controller around the model, Icarus, 3 cases) | | RTL | met |
 | logic_reset | 0 unknowns | 0 | logic (reset at each step of the sequence, Icarus) | | RTL | met |
 | flow_violations | 0 | 0 | flow (OpenROAD, sky130hd, routed, KLayout DRC) | | routed layout | met |
@@ -115,7 +115,7 @@ configuration's dac_match row runs the same bench on the extracted array and is 
 
 Every row is met with 10 % of margin or more (3 dB on SNDR), except ota1_gain, whose 52.6 dB
 is 2.6 dB (5 %) above its limit, as it was before the benches moved to the real bias. The
-stretch row sndr_stretch is missed in all 9 runs (71.4 to 73.4 dB). The ideal loop with ideal
+stretch row sndr_stretch is missed in all 9 runs (71.6 to 73.97 dB). The ideal loop with ideal
 cells, no offsets and fast op-amps reads 72.6 dB at RC 1.2 (design notes, loop model), so the
 74 dB are out of reach of this loop's coefficients at the high RC end, and no attempt to reach
 them was made. The row is a stretch row and gates nothing.
@@ -125,7 +125,7 @@ Beside the rows, the benches print:
 - model: each RC case of each run; the calibrated codes sit -18 to +13 codes from the best
   codes of the cells, together, which is the common offset of the trim path, and within about
   1 LSB of each other.
-- agreement: AGREEBYCORNER, in steps of one code in 256 (0.056 %).
+- agreement: 0.000 to 0.056 % at tt and at ss_cold, and 0.000 to 0.167 % at ff_hot, in steps of one code in 256 (0.056 %).
 - modulator: peak v1 and v2 from vcm, 0.14 and 0.27 V a side at tt, 0.10 and 0.24 V at
   ss_cold, 0.24 and 0.35 V at ff_hot, inside the plan's 0.45 V.
 - dac_trim: the worst DNL of the trim over 8 samples, 0.36, 0.41 and 0.33 LSB at tt,
@@ -222,9 +222,10 @@ model bench's DAC deck had renamed, after every transistor run of the row had fi
 the modulator configuration ended SIGNOFF FAIL with every other row met and its three faults
 caught. Commit de23d7b mends that lookup (with a unit test), the row was then run alone at the
 three corners (0.167 % worst, run build/dev/agr_fixed), and the whole CI was run green on
-8 cores (Results). The repaired model side adds its DAC deck, about 11 s a run, so a
-two-core run of the final code should take about 184 CPU-minutes and 95 minutes. No green
-two-core run of it was made.
+a fresh clone of de23d7b with an empty HOME on 8 cores (Results): SIGNOFF PASS on the
+modulator configuration and SIGNOFF OPEN on dac_array, in 31.2 minutes and 166.3 CPU-minutes
+(162.6 user, 3.7 system). Half of that plus the two-core run's tail predicts about 90 minutes
+on two cores, but no green two-core run of the final code was made.
 
 By bench, in the two-core run, from the first and last file of each run's folder (one thread
 a run, two runs on two cores, so wall time is CPU time):
