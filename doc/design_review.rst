@@ -274,7 +274,8 @@ an open finding stands in signoff/pending under the key given.
        100 MHz row.
      - high
      - Every bench takes its bias from the iref pin through the bias block;
-       ota2 resized for its margin (design notes, op-amps on the real bias).
+       ota2 resized for its margin (design notes, benches on ideal bias and
+       loads).
      - ``ota1_*``, ``ota2_*``, ``ota2_ugf`` at every corner and both
        temperature ends; ``sndr`` from the model's parameters on the real
        bias.

@@ -125,7 +125,8 @@ Beside the rows, the benches print:
 - model: each RC case of each run; the calibrated codes sit -18 to +13 codes from the best
   codes of the cells, together, which is the common offset of the trim path, and within about
   1 LSB of each other.
-- agreement: 0.000 to 0.056 % at tt and at ss_cold, and 0.000 to 0.167 % at ff_hot, in steps of one code in 256 (0.056 %).
+- agreement: 0.000 to 0.056 % at tt and at ss_cold, and 0.000 to 0.167 % at ff_hot, in
+  steps of one code in 256 (0.056 %).
 - modulator: peak v1 and v2 from vcm, 0.14 and 0.27 V a side at tt, 0.10 and 0.24 V at
   ss_cold, 0.24 and 0.35 V at ff_hot, inside the plan's 0.45 V.
 - dac_trim: the worst DNL of the trim over 8 samples, 0.36, 0.41 and 0.33 LSB at tt,
