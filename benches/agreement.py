@@ -234,20 +234,7 @@ def mid_code_dac_parameters(parameters, header, netlist, folder, vdd):
         for index in range(1, len(dac_trim.legs(0))):
             parameters.set("cell%d_leg%d" % (cell, index), 0.0, source + ", so no trim leg is fitted)")
     parameters.set("cell7_current", float(reference[0]), "mid-code DAC deck (DC point of the reference cell)")
-
-    block = re.search(r"(?m)^returns\s*\n((?:\S+ = \S+\s*\n){4})", points)
-    if not block:
-        raise MeasurementError("the return points were not printed")
-    for name in ("return_p", "return_n", "return_a", "return_b"):
-        value = loop_model.values(block.group(1), name)
-        if not 5e-6 < abs(value) < 200e-6:
-            raise MeasurementError("%s of %s A is outside any working range" % (name, value))
-        parameters.set(name, value, "mid-code DAC deck (DAC, return and bias; DC points with three cells a "
-                                    "side, whose own currents are added)")
-    delay = loop_model.switching_delay(os.path.join(folder, "delay.dat"), float(vdd))
-    if not 0 < delay < 10e-9:
-        raise MeasurementError("cell switching delay of %s s" % delay)
-    parameters.set("dac_delay", delay, "mid-code DAC deck (transient of cell 0 switched by its code, clock low)")
+    loop_model.return_and_delay_parameters(parameters, points, folder, vdd, "mid-code DAC deck")
 
 
 def model_parameters(folder, header, netlist, vdd):

@@ -177,7 +177,11 @@ def dac_parameters(parameters, header, netlist, folder, vdd):
             parameters.set(f"cell{cell}_leg{index}", current,
                            f"{source} of codes {sorted(codes)}, legs fitted)")
     parameters.set("cell7_current", reference, f"{source} of the reference cell)")
+    return_and_delay_parameters(parameters, points, folder, vdd, "dac_trim deck")
 
+
+def return_and_delay_parameters(parameters, points, folder, vdd, deck_name):
+    """The return's currents and cell 0's switching delay, which every DAC deck of the model ends with."""
     block = re.search(r"(?m)^returns\s*\n((?:\S+ = \S+\s*\n){4})", points)
     if not block:
         fail("the return points were not printed")
@@ -185,11 +189,12 @@ def dac_parameters(parameters, header, netlist, folder, vdd):
         value = values(block.group(1), name)
         if not 5e-6 < abs(value) < 200e-6:
             fail(f"{name} of {value} A is outside any working range")
-        parameters.set(name, value, f"{source} with three cells a side, whose own currents are added)")
+        parameters.set(name, value, f"{deck_name} (DAC, return and bias; DC points with three cells a side, "
+                                    "whose own currents are added)")
     delay = switching_delay(os.path.join(folder, "delay.dat"), float(vdd))
     if not 0 < delay < 10e-9:
         fail(f"cell switching delay of {delay} s")
-    parameters.set("dac_delay", delay, "dac_trim deck (transient of cell 0 switched by its code, clock low)")
+    parameters.set("dac_delay", delay, f"{deck_name} (transient of cell 0 switched by its code, clock low)")
 
 
 # LOOP FILTER
