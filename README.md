@@ -248,11 +248,13 @@ a run, two runs on two cores, so wall time is CPU time):
 | faults (8.1 minutes of wall time), unit tests, builds, layout, DRC, LVS: the rest of the total | | 15.5 | |
 | total, as `times` printed it | | 180.6 | |
 
-The CPU of a whole-IP clock depends on how many runs share the machine. The agreement's
-transistor side took 0.63 s a clock in the two-core run, 0.35 s with six runs on eight
-cores, and 1.2 to 1.5 s in the earlier CI runs with eight runs on eight cores, which is why
-the two-core run costs 180 CPU-minutes where the 8-core runs cost 289 to 308. What changed
-since the CI run of cd1cdd1 (design notes, CI on two cores, and the sections of each bench):
+The CPU of a whole-IP clock varies from run to run. The agreement's transistor side took 0.41
+to 0.70 s a clock over the corners in the two-core run, 0.63 to 0.69 s at tt with seven runs
+on eight cores (run build/dev/refactor_agr), and 1.2 to 1.5 s in the CI runs of 93491f6 and
+cd1cdd1. The green 8-core run of de23d7b took 166 CPU-minutes against 289 to 308 for those
+runs, so core count alone does not explain their cost; the cause was not measured. What
+changed since the CI run of cd1cdd1 (design notes, CI on two cores, and the sections of each
+bench):
 
 - the agreement's model side measures the DAC cells at mid code only, the one code that it
   reads with calibration off, about 40 % less CPU in its block simulations;
